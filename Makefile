@@ -1,0 +1,36 @@
+# ==============================================================================
+# Makefile : builds, tests and sign-off of caldac
+# ==============================================================================
+
+PYTHON ?= python3
+
+.PHONY: all deps test whole netlists clean
+
+all: deps logic stimuli
+
+# Packages from Debian and PyPI; pydsm builds against OpenBLAS
+deps: build/deps.stamp
+
+build/deps.stamp:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq libopenblas-dev patch >/dev/null
+	$(PYTHON) -m pip install -q --root-user-action=ignore numpy scipy pytest pydsm
+	mkdir -p build && touch $@
+
+include rtl/logic.mk
+include stimulus.mk
+
+# Unit tests of the logic, stream and measurements
+test: all
+	$(PYTHON) -m pytest -q
+
+# The whole DAC on transistors at the typical corner, figures printed
+whole: all
+	signoff sim signoff/caldac.toml whole --corner tt_1v80_27c
+
+# Rewrites the committed array netlists and decks from their generator
+netlists:
+	$(PYTHON) spice/netlists.py
+
+clean: clean-stimuli logic-clean
+	rm -rf build

@@ -1,0 +1,108 @@
+calib: reference and four unit cells calibrated on transistors
+
+.include ../spice/bias.spice
+.include ../spice/unit_cell.spice
+.include ../spice/cell_array.spice
+.include ../spice/trim_dac.spice
+.include ../spice/driver.spice
+.include ../spice/clock_tree.spice
+.include ../spice/sense.spice
+.include ../spice/preamp.spice
+.include ../spice/strongarm.spice
+.include ../build/logic/cal_fsm_n4.spice
+.include ../build/stimulus/calib.spice
+
+* The comparator resolves 0.16 mV on 0.32 V, so the default tolerances are far
+* too loose here.
+.option reltol=1e-5 vntol=1e-8 abstol=1e-13
+
+vvss VSS 0 0
+
+* Bias and clock
+xbias VDDA VSS IBIAS VBP VBC VBT VBA bias
+xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CKR clock_tree
+
+* Calibration logic built for four units
+xfsm VDDD VSS CKR RST_N CMP CAL_DONE HOLD SWAP CMPCLK PARK31 PARK0 PARK1 PARK2 PARK3
++ TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
++ TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
++ TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
++ TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 cal_fsm_n4
+ccal CAL_DONE VSS 5f
+chold HOLD VSS 5f
+
+* Drivers of the calibrated cells; the reference always steers to REFP
+xdriver0  VDDD VSS CK0 T0   PARK0  GP0  GN0  GC0  driver
+xdriver1  VDDD VSS CK0 T1   PARK1  GP1  GN1  GC1  driver
+xdriver2  VDDD VSS CK0 T2   PARK2  GP2  GN2  GC2  driver
+xdriver3  VDDD VSS CK0 T3   PARK3  GP3  GN3  GC3  driver
+xdriver31 VDDD VSS CK3 VDDD PARK31 GP31 GN31 GC31 driver
+
+* Trim DACs; the reference sits at mid code
+xtrim0  VDDA VDDD VSS VBT TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 TR0 trim_dac
+xtrim1  VDDA VDDD VSS VBT TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TR1 trim_dac
+xtrim2  VDDA VDDD VSS VBT TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TR2 trim_dac
+xtrim3  VDDA VDDD VSS VBT TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 TR3 trim_dac
+xtrim31 VDDA VDDD VSS VBT VDDD VSS VSS VSS VSS VSS VSS VSS TR31 trim_dac
+
+* The other 27 units as bare cells, gates tied to steer into IOUTN
+xarray VDDA VSS VBP VBC
++ TR0 TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8 TR9 TR10 TR11 TR12 TR13 TR14 TR15 TR16 TR17 TR18 TR19 TR20 TR21 TR22 TR23 TR24 TR25 TR26 TR27 TR28 TR29 TR30 TR31
++ GP0 GP1 GP2 GP3 VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD GP31
++ GN0 GN1 GN2 GN3 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS GN31
++ GC0 GC1 GC2 GC3 VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD GC31
++ IOUTP IOUTN REFP REFN CALA CALB cell_array
+
+* Comparator
+xsense VDDA VDDD VSS CALA CALB SWAP SA SB sense
+xpreamp VDDA VSS VBA SA SB PA PB preamp
+xlatch VDDA VSS CMPCLK PA PB CMP strongarm
+
+* Loads, 25 ohm and 2 pF a side, with the readout ammeters
+vmp IOUTP LOADP 0
+vmr REFP LOADR 0
+rlp LOADP VSS 25
+clp LOADP VSS 2p
+rln IOUTN VSS 25
+cln IOUTN VSS 2p
+rlr LOADR VSS 25
+clr LOADR VSS 2p
+rrn REFN VSS 25
+
+.tran 20p {t_stop} 0 100p
+
+* Calibration clocks from reset release to done
+.meas tran t_release when v(RST_N)={vdd/2} rise=1
+.meas tran t_done when v(CAL_DONE)={vdd/2} rise=1
+.meas tran clocks param='(t_done-t_release)/80n'
+.meas tran readout_margin_ns param='(t_post0_from-100n-t_done)*1e9'
+
+* Readout before trim (FSM in reset, every trim at mid code)
+.meas tran cell0_pre avg i(vmp) from={t_pre0_from} to={t_pre0_to}
+.meas tran ref0_pre  avg i(vmr) from={t_pre0_from} to={t_pre0_to}
+.meas tran cell1_pre avg i(vmp) from={t_pre1_from} to={t_pre1_to}
+.meas tran ref1_pre  avg i(vmr) from={t_pre1_from} to={t_pre1_to}
+.meas tran cell2_pre avg i(vmp) from={t_pre2_from} to={t_pre2_to}
+.meas tran ref2_pre  avg i(vmr) from={t_pre2_from} to={t_pre2_to}
+.meas tran cell3_pre avg i(vmp) from={t_pre3_from} to={t_pre3_to}
+.meas tran ref3_pre  avg i(vmr) from={t_pre3_from} to={t_pre3_to}
+
+* Readout after CAL_DONE
+.meas tran cell0_post avg i(vmp) from={t_post0_from} to={t_post0_to}
+.meas tran ref0_post  avg i(vmr) from={t_post0_from} to={t_post0_to}
+.meas tran cell1_post avg i(vmp) from={t_post1_from} to={t_post1_to}
+.meas tran ref1_post  avg i(vmr) from={t_post1_from} to={t_post1_to}
+.meas tran cell2_post avg i(vmp) from={t_post2_from} to={t_post2_to}
+.meas tran ref2_post  avg i(vmr) from={t_post2_from} to={t_post2_to}
+.meas tran cell3_post avg i(vmp) from={t_post3_from} to={t_post3_to}
+.meas tran ref3_post  avg i(vmr) from={t_post3_from} to={t_post3_to}
+
+* Errors against the reference in the same window, in percent
+.meas tran spread_pct param='100*max(max(abs(cell0_pre/ref0_pre-1),abs(cell1_pre/ref1_pre-1)),max(abs(cell2_pre/ref2_pre-1),abs(cell3_pre/ref3_pre-1)))'
+.meas tran trim_error_pct param='100*max(max(abs(cell0_post/ref0_post-1),abs(cell1_post/ref1_post-1)),max(abs(cell2_post/ref2_post-1),abs(cell3_post/ref3_post-1)))'
+
+.control
+save i(vmp) i(vmr) v(RST_N) v(CAL_DONE)
+run
+.endc
+.end

@@ -1,0 +1,69 @@
+// =============================================================================
+// cal_fsm_cosim.sv : d_cosim wrapper of cal_fsm, simulation only
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+// ngspice's Icarus shim keeps each port in one 32-bit word and hangs on a
+// wider port, so the outputs are split into ports of at most 32 bits. Node
+// lists follow the port order below, each port MSB first.
+module cal_fsm_cosim #(
+    parameter int NUNITS = 4
+) (
+    input  logic [2:0]        pins,
+    output logic [4:0]        status,
+    output logic [NUNITS-1:0] park,
+    output logic [NUNITS-1:0] trim_bit7,
+    output logic [NUNITS-1:0] trim_bit6,
+    output logic [NUNITS-1:0] trim_bit5,
+    output logic [NUNITS-1:0] trim_bit4,
+    output logic [NUNITS-1:0] trim_bit3,
+    output logic [NUNITS-1:0] trim_bit2,
+    output logic [NUNITS-1:0] trim_bit1,
+    output logic [NUNITS-1:0] trim_bit0
+);
+
+    logic [NUNITS-1:0][7:0] trim;
+    logic                   cal_done;
+    logic                   hold;
+    logic                   swap;
+    logic                   cmpclk;
+    logic                   parkr;
+
+    cal_fsm #(.NUNITS(NUNITS)) fsm (
+        .clk      (pins[2]),
+        .rst_n    (pins[1]),
+        .cmp      (pins[0]),
+        .trim     (trim),
+        .park     (park),
+        .parkr    (parkr),
+        .swap     (swap),
+        .hold     (hold),
+        .cmpclk   (cmpclk),
+        .cal_done (cal_done)
+    );
+
+    // Output planes
+    assign status = {cal_done, hold, swap, cmpclk, parkr};
+
+    for (genvar k = 0; k < NUNITS; k++) begin : plane
+        assign trim_bit7[k] = trim[k][7];
+        assign trim_bit6[k] = trim[k][6];
+        assign trim_bit5[k] = trim[k][5];
+        assign trim_bit4[k] = trim[k][4];
+        assign trim_bit3[k] = trim[k][3];
+        assign trim_bit2[k] = trim[k][2];
+        assign trim_bit1[k] = trim[k][1];
+        assign trim_bit0[k] = trim[k][0];
+    end
+
+    // Range report
+    always @(posedge fsm.gclk)
+        if (fsm.pass_end && (fsm.result == 7'd0 || fsm.result == 7'd127))
+            $display("range_end cell %0d pass %0d code %0d", fsm.cell_index, fsm.swap, fsm.result);
+
+    initial
+        if (NUNITS > 32)
+            $fatal(1, "cal_fsm_cosim: NUNITS %0d exceeds the 32-bit port limit", NUNITS);
+
+endmodule

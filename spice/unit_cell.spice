@@ -1,0 +1,44 @@
+* ==============================================================================
+* unit_cell.spice : cascoded PMOS unit current cell
+* ==============================================================================
+
+* TRIM is the drain of M1, where the trim DAC adds its current. CAL is the
+* calibration output (CALA for a unit, CALB for the reference).
+.subckt unit_cell VDDA VSS VBP VBC TRIM GP GN GC IOUTP IOUTN CAL
+
+* Source, three fingers of 10 uA, one finger each of the replica in bias
+* W/L 1.6 keeps VSG at 1.47 V and VDSAT at 0.3 V at ss, 1.62 V, -40 C.
+* 30 um2 gives about 0.6 % current sigma, inside the trim range.
+xm1a TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Source cascode, well on its source so no body effect
+* lvt because a pfet_01v8 here needs VBC below VSS at ss, -40 C.
+xm2 COM VBC TRIM TRIM sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Switches, in triode when on (drop below 50 mV)
+* W/L 34 because the gate sees only 0.15 V of overdrive at ss, -40 C.
+xm3 SP GP COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+xm4 SN GN COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+
+* Output cascodes, gates on VSS
+* W/L 11 holds the cascode source near 0.8 V at ss, -40 C. Two fingers share
+* one drain, so the cell loads IOUTP with about 2 fF of junction.
+xm5 IOUTP VSS SP COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xm6 IOUTN VSS SN COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+
+* Calibration path, copies of M3 and M5
+* The parked cell then runs at the output operating point.
+xm7 SC GC COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+xm8 CAL VSS SC COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+
+* Estimated wire loads
+cw_trim TRIM VSS 3f
+cw_com  COM  VSS 4f
+cw_sp   SP   VSS 1.5f
+cw_sn   SN   VSS 1.5f
+cw_sc   SC   VSS 1.5f
+cw_outp IOUTP VSS 3f
+cw_outn IOUTN VSS 3f
+.ends unit_cell

@@ -1,0 +1,200 @@
+# ==============================================================================
+# test_logic.py : Icarus benches of the decoder and calibration FSM
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+IVERILOG_FLAGS = ["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY="]
+FSM_SOURCES = ["tb/cal_fsm_tb.sv", "rtl/cal_fsm_cosim.sv", "rtl/cal_fsm.sv"]
+KIT_MODELS = ["-l", str(KIT_VERILOG / "primitives.v"), "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
+
+FIGURE_RE = re.compile(r"^(\w+) = (-?[\d.]+)$", re.M)
+TRIM_RE = re.compile(r"^trim cell (\d+) code (\d+)$", re.M)
+RANGE_RE = re.compile(r"^range_end cell (\d+) pass (\d) code (\d+)$", re.M)
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench runner
+# ------------------------------------------------------------------------------
+def compile_bench(image, top, sources, parameters=(), models=()):
+    command = ["iverilog", *IVERILOG_FLAGS, "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters]
+    command += [str(ROOT / source) for source in sources] + list(models)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed for {top}:\n{result.stderr}")
+    return image
+
+
+def run_bench(image, *plusargs):
+    image = Path(image)
+    if not image.is_file():
+        raise BenchError(f"bench image {image} is missing")
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "end of " not in result.stdout:
+        raise BenchError(f"{image.name} did not finish (exit {result.returncode}):\n{result.stdout}{result.stderr}")
+    figures = {name: float(value) for name, value in FIGURE_RE.findall(result.stdout)}
+    return result.stdout, figures
+
+
+def check_clean(figures):
+    """Raise on any failure or unknown output that a bench reports."""
+    for name in ("failures", "unknown_outputs"):
+        if name not in figures:
+            raise BenchError(f"bench printed no {name}")
+        if figures[name] != 0:
+            raise BenchError(f"bench reports {name} = {figures[name]:g}")
+
+
+def run_calibration(image, balances, offset=0.0, *extra):
+    plusargs = [f"+balance{k}={value}" for k, value in enumerate(balances)]
+    plusargs += [f"+offset={offset}", *extra]
+    text, figures = run_bench(image, *plusargs)
+    trims = {int(cell): int(code) for cell, code in TRIM_RE.findall(text)}
+    ranges = [tuple(map(int, match)) for match in RANGE_RE.findall(text)]
+    return trims, ranges, figures
+
+
+# ------------------------------------------------------------------------------
+# Reference arithmetic
+# ------------------------------------------------------------------------------
+def search(keep):
+    """Seven-bit successive approximation, MSB first."""
+    code = 0
+    for bit in reversed(range(7)):
+        if keep(code | 1 << bit):
+            code |= 1 << bit
+    return code
+
+
+def expected_trim(balance, offset):
+    # Pass 0 keeps a bit while the cell is not above the reference; pass 1 sees
+    # the swapped inputs, so the offset enters with the opposite sign.
+    first = search(lambda code: code - balance + offset <= 0)
+    second = search(lambda code: balance - code + offset > 0)
+    return first + second + 1, first, second
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    if not KIT_VERILOG.is_dir():
+        pytest.fail(f"kit Verilog models not found at {KIT_VERILOG}")
+    folder = tmp_path_factory.mktemp("logic")
+    return {
+        4: compile_bench(folder / "cal_fsm_tb_n4.vvp", "cal_fsm_tb", FSM_SOURCES, [("NUNITS", 4)], KIT_MODELS),
+        31: compile_bench(folder / "cal_fsm_tb_n31.vvp", "cal_fsm_tb", FSM_SOURCES, [("NUNITS", 31)], KIT_MODELS),
+        "decoder": compile_bench(folder / "thermo_decoder_tb.vvp", "thermo_decoder_tb",
+                                 ["tb/thermo_decoder_tb.sv", "rtl/thermo_decoder.sv"]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Code arithmetic
+# ------------------------------------------------------------------------------
+def test_half_step_sum_at_known_balance(images):
+    trims, ranges, figures = run_calibration(images[4], [70.99, 64.0, 40.2, 100.5])
+    check_clean(figures)
+    assert trims[0] == 141
+    assert trims[1] == 128
+    assert trims == {k: expected_trim(b, 0.0)[0] for k, b in enumerate([70.99, 64.0, 40.2, 100.5])}
+    assert ranges == []
+
+
+@pytest.mark.parametrize("offset", [3.4, -3.4, 5.7, -0.6])
+def test_offset_cancels_between_passes(images, offset):
+    balances = [70.99, 33.3, 90.5, 12.0]
+    trims, _, figures = run_calibration(images[4], balances, offset)
+    check_clean(figures)
+    for cell, balance in enumerate(balances):
+        assert trims[cell] == expected_trim(balance, offset)[0]
+        assert abs(trims[cell] - 2 * balance) <= 1.0, f"cell {cell} misses by more than a half-step"
+
+
+def test_majority_outvotes_one_wrong_firing(images):
+    balances = [70.99, 20.6, 111.1, 64.5]
+    clean, _, _ = run_calibration(images[4], balances)
+    flipped, _, figures = run_calibration(images[4], balances, 0.0, "+flip_second=1")
+    check_clean(figures)
+    assert flipped == clean
+
+
+def test_range_ends_are_reported(images):
+    balances = [127.4, 0.4, 64.2, -3.0]
+    trims, ranges, figures = run_calibration(images[4], balances)
+    check_clean(figures)
+    assert sorted(ranges) == [(0, 0, 127), (0, 1, 127), (1, 0, 0), (1, 1, 0), (3, 0, 0), (3, 1, 0)]
+    assert trims[0] == 255
+    assert trims[1] == 1
+
+
+# ------------------------------------------------------------------------------
+# Clock counts and the clock gate
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("units, clocks", [(4, 68), (31, 500)])
+def test_calibration_clocks(images, units, clocks):
+    balances = [40.0 + 1.37 * k for k in range(units)]
+    trims, _, figures = run_calibration(images[units], balances)
+    check_clean(figures)
+    assert figures["clocks"] == clocks
+    assert figures["gated_edges_cal"] == 32 * clocks
+    assert len(trims) == units
+    assert all(trims[k] == expected_trim(b, 0.0)[0] for k, b in enumerate(balances))
+
+
+def test_gated_clock_stops_in_reset_and_after_done(images):
+    _, _, figures = run_calibration(images[4], [64.0] * 4)
+    check_clean(figures)
+    assert figures["gated_edges_reset"] == 0
+    assert figures["gated_edges_done"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Decoder
+# ------------------------------------------------------------------------------
+def test_decoder_truth_table_and_hold(images):
+    _, figures = run_bench(images["decoder"])
+    assert figures["checked"] == 65
+    assert figures["failures"] == 0
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
+def test_decoder_gates_truth_table_and_hold(tmp_path):
+    netlist = tmp_path / "thermo_decoder.v"
+    result = subprocess.run(["yosys", "-q", "-c", "rtl/synth_logic.tcl", "--", "thermo_decoder", str(netlist)],
+                            cwd=ROOT, capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
+    assert result.returncode == 0, result.stderr
+    image = compile_bench(tmp_path / "gates.vvp", "thermo_decoder_tb",
+                          ["tb/thermo_decoder_tb.sv", str(tmp_path / "thermo_decoder.gates.v")], models=KIT_MODELS)
+    _, figures = run_bench(image)
+    assert figures["checked"] == 65
+    assert figures["failures"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+def test_missing_image_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        run_bench(tmp_path / "nothing.vvp")
+
+
+def test_unknown_comparator_output_fails(images):
+    _, _, figures = run_calibration(images[4], [64.0] * 4, 0.0, "+unknown_cmp=1")
+    assert figures["unknown_outputs"] > 0
+    with pytest.raises(BenchError, match="unknown_outputs"):
+        check_clean(figures)
+
