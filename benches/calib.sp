@@ -13,8 +13,8 @@ calib: reference and four unit cells calibrated on transistors
 .include ../build/stimulus/calib.spice
 
 * The comparator resolves 0.16 mV on 0.32 V, so the default tolerances are far
-* too loose here.
-.option reltol=1e-5 vntol=1e-8 abstol=1e-13
+* too loose here. KLU roughly halves the time a point of this netlist costs.
+.option reltol=1e-5 vntol=1e-8 abstol=1e-13 klu
 
 vvss VSS 0 0
 
@@ -22,8 +22,12 @@ vvss VSS 0 0
 xbias VDDA VSS IBIAS VBP VBC VBT VBA bias
 xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CKR clock_tree
 
-* Calibration logic built for four units
-xfsm VDDD VSS CKR RST_N CMP CAL_DONE HOLD SWAP CMPCLK PARK31 PARK0 PARK1 PARK2 PARK3
+* Calibration logic built for four units, clocked at 400 MHz from its own
+* source on the sample clock's grid. The CLK pin carries edges only around the
+* readout latches, because a free-running clock through the tree and drivers
+* costs most of the run time. The parked drivers do nothing with those edges.
+vfsmclk FSMCLK VSS pulse(0 {vdd} 202.475n 50p 50p 1.2n 2.5n)
+xfsm VDDD VSS FSMCLK RST_N CMP CAL_DONE HOLD SWAP CMPCLK PARK31 PARK0 PARK1 PARK2 PARK3
 + TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
 + TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
 + TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
@@ -69,7 +73,7 @@ rlr LOADR VSS 25
 clr LOADR VSS 2p
 rrn REFN VSS 25
 
-.tran 20p {t_stop} 0 100p
+.tran 20p {t_stop} 0 1n
 
 * Calibration clocks from reset release to done
 .meas tran t_release when v(RST_N)={vdd/2} rise=1
@@ -104,5 +108,7 @@ rrn REFN VSS 25
 .control
 save i(vmp) i(vmr) v(RST_N) v(CAL_DONE)
 run
+* Without quit, batch mode runs the analysis a second time
+quit
 .endc
 .end

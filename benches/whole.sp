@@ -20,7 +20,10 @@ clp LOADP VSS 2p
 rln LOADN VSS 25
 cln LOADN VSS 2p
 
-.tran 10p {t_stop} 0 20p
+* KLU roughly halves the time a point of this netlist costs. The largest step
+* stays under the 0.25 ns the conversion measurement accepts around a sample.
+.option klu
+.tran 10p {t_stop} 0 200p
 
 * Power over the judged stream
 .meas tran analog_current avg i(vvdda) from=20n to={t_stop}
@@ -36,5 +39,7 @@ set wr_vecnames
 let i_outp = i(vmp)
 let i_outn = i(vmn)
 wrdata whole_out.txt i_outp i_outn
+* Without quit, batch mode runs the analysis a second time
+quit
 .endc
 .end

@@ -30,17 +30,18 @@ WHOLE_LATENCY   = 2
 
 STEP_T0         = 10e-9
 STEP_LEAD       = 4
-STEP_HOLD       = 20
+STEP_HOLD       = 8
 STEP_LATENCY    = 1
 
 RAMP            = 200e-9
 CALIB_T0        = 202.5e-9     # first CLK edge, VDDD up at 200 ns
-CALIB_RELEASE   = 2.2e-6
+CALIB_RELEASE   = 2.2025e-6     # first edge 2 us after the ramp, seen 2.0013 us after it
 WINDOW          = 150e-9
 WINDOW_SETTLE   = 100e-9
 PRE_START       = 1.2e-6
 POST_START      = 7.9e-6
 CALIB_CELLS     = 4
+BURST_EDGES     = (-2, -1, 0, 1)   # rising edges of CLK around a readout latch
 
 DATA_NETS = ["D4", "D3", "D2", "D1", "D0"]
 
@@ -116,6 +117,16 @@ def clock_points(t0, count):
     """count periods of CLK, first rising 50 % crossing at t0."""
     changes = []
     for n in range(count):
+        rise = t0 + n * PERIOD
+        changes.append((rise, 1))
+        changes.append((rise + PERIOD / 2, 0))
+    return logic_points(0, changes)
+
+
+def burst_points(t0, edges):
+    """CLK pulses only at the given rising edge indices, low in between."""
+    changes = []
+    for n in sorted(set(edges)):
         rise = t0 + n * PERIOD
         changes.append((rise, 1))
         changes.append((rise + PERIOD / 2, 0))
@@ -269,7 +280,6 @@ def calib():
     t0 = CALIB_T0
     windows = calib_windows()
     t_stop = windows[-1]["to"] + PERIOD
-    periods = int(round((t_stop - t0) / PERIOD)) + 1
 
     def edge_of(time):
         index = (time - t0) / PERIOD
@@ -288,8 +298,14 @@ def calib():
     cards.append(driven_pin("VDDA", ramp, SUPPLY_OHMS))
     cards.append(driven_pin("VDDD", ramp, SUPPLY_OHMS))
     cards.append(bias_pin(RAMP))
-    cards += ["", "* clock once VDDD is up"]
-    cards.append(driven_pin("CLK", clock_points(t0, periods), CLOCK_OHMS))
+    # The FSM takes its 400 MHz clock as a digital source in the deck. The
+    # analog clock pin only needs edges where the drivers latch a readout code,
+    # and a free-running one would cost most of the run time.
+    latches = sorted({edge_of(window["latch"]) for window in windows}
+                     | {edge_of(window["latch"] + WINDOW) for window in windows})
+    bursts = [latch + offset for latch in latches for offset in BURST_EDGES]
+    cards += ["", "* clock bursts around the readout latch edges"]
+    cards.append(driven_pin("CLK", burst_points(t0, bursts), CLOCK_OHMS))
     cards += ["", "* reset release launched on a falling edge, seen at 2.2 us"]
     cards.append(driven_pin("RST_N", logic_points(0, [(release, 1)]),
                             DATA_OHMS))
@@ -311,6 +327,7 @@ def calib():
         "ramp": RAMP,
         "supply_ohms": SUPPLY_OHMS,
         "reset_release": release,
+        "clock_edges": [t0 + n * PERIOD for n in sorted(set(bursts))],
         "windows": windows,
         "t_stop": t_stop,
     })

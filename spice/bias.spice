@@ -36,6 +36,11 @@ xmt VBT VBT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=64 mult=64 ad=0.58 as=0.
 xna VBA NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xma VBA VBA VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* Cascode bias decoupling, 1.7 pF of PMOS gate to VDDA
+* A full-scale step kicks the 32 cascode gates at once, and the diode alone
+* (about 22 kohm) would take many nanoseconds to restore VBC.
+xdc VDDA VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Estimated wire loads
 cw_vbc VBC VSS 20f
 cw_vbt VBT VSS 20f

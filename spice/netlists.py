@@ -103,7 +103,7 @@ def step_deck():
               "vmp IOUTP LOADP 0", "vmn IOUTN LOADN 0", "rlp LOADP VSS 25", "clp LOADP VSS 2p", "rln LOADN VSS 25", "cln LOADN VSS 2p",
               "rrp REFP VSS 25", "rrn REFN VSS 25",
               "* Calibration buses idle at the sense level", "rca CALA VSS 10k", "rcb CALB VSS 10k", "",
-              ".tran 5p {t_stop} 0 20p", "",
+              "* KLU roughly halves the time a point of this netlist costs", ".option klu", ".tran 5p {t_stop} 0 100p", "",
               "* Clock tree delay and driver edges (fifth clock edge, T rises before it)",
               ".meas tran tree_delay trig v(CLK) val={vdd/2} rise=5 targ v(CK0) val={vdd/2} rise=5",
               ".meas tran tree_skew trig v(CK0) val={vdd/2} rise=5 targ v(CK3) val={vdd/2} rise=5",
@@ -113,7 +113,8 @@ def step_deck():
               ".meas tran crossing find v(GP0) when v(GP0)=v(GN0) cross=1", "",
               ".control", "save i(vmp) i(vmn) v(CLK) v(CK0) v(CK3) v(GP0) v(GN0)", "run",
               "set wr_singlescale", "set wr_vecnames", "let i_outp = i(vmp)", "let i_outn = i(vmn)",
-              "wrdata step_out.txt i_outp i_outn", ".endc", ".end"]
+              "wrdata step_out.txt i_outp i_outn",
+              "* Without quit, batch mode runs the analysis a second time", "quit", ".endc", ".end"]
     return lines
 
 

@@ -33,6 +33,13 @@ xm6 IOUTN VSS SN COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16
 xm7 SC GC COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 xm8 CAL VSS SC COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
+* Cascode bleed, about 3 uA into each output at all times
+* Without it the off-side cascode source discharges through its own cascode,
+* and that tail into the off output lasts over 1 ns. The bleed adds the same
+* current to both outputs, so the differential output does not see it.
+xm9  SP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm10 SN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Estimated wire loads
 cw_trim TRIM VSS 3f
 cw_com  COM  VSS 4f

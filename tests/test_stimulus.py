@@ -153,7 +153,7 @@ def test_clock_period_and_first_edge(whole):
 @pytest.mark.parametrize("bench, nets", [
     ("whole", stimulus.DATA_NETS),
     ("step", ["T"]),
-    ("calib", ["T0", "T1", "T2", "T3", "RST_N"]),
+    ("calib", ["T0", "T1", "T2", "T3"]),
 ])
 def test_data_edges_follow_falling_clock_by_100_ps(bench, nets):
     text = stimulus.BENCHES[bench]().text
@@ -173,6 +173,15 @@ def test_data_edges_follow_falling_clock_by_100_ps(bench, nets):
             assert hold == pytest.approx(1.35e-9, abs=TOLERANCE)
             count += 1
     assert count > 0
+
+
+def test_calib_reset_release_sits_on_the_fsm_clock_grid():
+    # calib's FSM clock is digital and starts at t0, so RST_N is checked
+    # against that grid rather than against the analog CLK bursts.
+    meta = stimulus.BENCHES["calib"]().meta
+    offset = meta["reset_release"] - (meta["t0"] - PERIOD / 2 + 0.1e-9)
+    assert offset / PERIOD == pytest.approx(round(offset / PERIOD), abs=1e-6)
+    assert meta["reset_release"] - 200e-9 >= 2e-6
 
 
 # ------------------------------------------------------------------------------
@@ -221,7 +230,7 @@ def test_step_edges_match_metadata(step):
         assert item["time"] - launch == pytest.approx(1.15e-9, abs=TOLERANCE)
         assert (level == "{vdd}") == (item["code_after"] == 31)
         assert item["code_before"] + item["code_after"] == 31
-        assert item["until"] - item["time"] == pytest.approx(20 * PERIOD)
+        assert item["until"] - item["time"] == pytest.approx(stimulus.STEP_HOLD * PERIOD)
     assert meta["steps"][0]["time"] == pytest.approx(20e-9)
     assert meta["steps"][1]["time"] == pytest.approx(meta["steps"][0]["until"])
     assert params(step.text)["t_stop"] >= meta["steps"][1]["until"]
@@ -271,7 +280,8 @@ def test_calib_supplies_reset_and_clock(calib):
     (release, level, _), = crossings(reset)
     assert level == "{vdd}"
     assert release == pytest.approx(calib.meta["reset_release"])
-    assert 2.2e-6 - release == pytest.approx(1.15e-9, abs=TOLERANCE)
+    assert stimulus.CALIB_RELEASE - release == pytest.approx(1.15e-9, abs=TOLERANCE)
+    assert release - 200e-9 >= 2e-6
 
 
 # ------------------------------------------------------------------------------
