@@ -52,12 +52,10 @@ preamplifier the bleed sinks (xsp, xsn) give more output noise than the input
 pair at both corners. The tail and bleed bias are common mode and cancel.
 
 Each figure was printed by the noise testbench through the project's sign-off
-command, from the project root, with a working configuration that includes
-signoff/caldac.limits.toml and lists benches/noise.sp as the bench noise (the
-bench is not yet in signoff/caldac.toml):
+command, from the project root, on 2026-12-20:
 
-| ``signoff sim /tmp/h4/dev.toml noise --corner tt_1v80_27c``
-| ``signoff sim /tmp/h4/dev.toml noise --corner ff_1v98_85c``
+| ``signoff sim signoff/caldac.toml noise --corner tt_1v80_27c``
+| ``signoff sim signoff/caldac.toml noise --corner ff_1v98_85c``
 
 3. Majority and passes
 ======================

@@ -103,7 +103,7 @@ def step_deck():
               "vmp IOUTP LOADP 0", "vmn IOUTN LOADN 0", "rlp LOADP VSS 25", "clp LOADP VSS 2p", "rln LOADN VSS 25", "cln LOADN VSS 2p",
               "rrp REFP VSS 25", "rrn REFN VSS 25",
               "* Calibration buses idle at the sense level", "rca CALA VSS 10k", "rcb CALB VSS 10k", "",
-              "* KLU roughly halves the time a point of this netlist costs", ".option klu", ".tran 5p {t_stop} 0 100p", "",
+              "* KLU roughly halves the time a point of this netlist costs", ".option klu", ".tran 5p {t_stop} 0 50p", "",
               "* Clock tree delay and driver edges (fifth clock edge, T rises before it)",
               ".meas tran tree_delay trig v(CLK) val={vdd/2} rise=5 targ v(CK0) val={vdd/2} rise=5",
               ".meas tran tree_skew trig v(CK0) val={vdd/2} rise=5 targ v(CK3) val={vdd/2} rise=5",
