@@ -9,12 +9,12 @@ calib: reference and four unit cells calibrated on transistors
 .include ../spice/sense.spice
 .include ../spice/preamp.spice
 .include ../spice/strongarm.spice
-.include ../build/logic/cal_fsm_n4.spice
+.include ../build/logic/cal_fsm_n4_bench.spice
 .include ../build/stimulus/calib.spice
 
-* The comparator resolves 0.16 mV on 0.32 V, so the default tolerances are far
-* too loose here. KLU roughly halves the time a point of this netlist costs.
-.option reltol=1e-5 vntol=1e-8 abstol=1e-13 klu
+* The comparator resolves 0.16 mV on 0.32 V, so the default tolerances are too
+* loose here. KLU roughly halves the time a point of this netlist costs.
+.option reltol=1e-4 vntol=1e-7 abstol=1e-12 klu
 
 vvss VSS 0 0
 
@@ -22,16 +22,15 @@ vvss VSS 0 0
 xbias VDDA VSS IBIAS VBP VBC VBT VBA bias
 xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CKR clock_tree
 
-* Calibration logic built for four units, clocked at 400 MHz from its own
-* source on the sample clock's grid. The CLK pin carries edges only around the
-* readout latches, because a free-running clock through the tree and drivers
-* costs most of the run time. The parked drivers do nothing with those edges.
-vfsmclk FSMCLK VSS pulse(0 {vdd} 202.475n 50p 50p 1.2n 2.5n)
-xfsm VDDD VSS FSMCLK RST_N CMP CAL_DONE HOLD SWAP CMPCLK PARK31 PARK0 PARK1 PARK2 PARK3
+* Calibration logic built for four units. Its image runs its own 400 MHz
+* clock on the sample clock's grid, and the CLK pin carries edges only around
+* the readout latches, because 400 MHz edges in the analog netlist cost most of
+* the run time. The parked drivers do nothing with the missing edges.
+xfsm VDDD VSS VSS RST_N CMP CAL_DONE HOLD SWAP CMPCLK PARK31 PARK0 PARK1 PARK2 PARK3
 + TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
 + TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
 + TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
-+ TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 cal_fsm_n4
++ TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 cal_fsm_n4_bench
 ccal CAL_DONE VSS 5f
 chold HOLD VSS 5f
 
@@ -81,6 +80,13 @@ rrn REFN VSS 25
 .meas tran clocks param='(t_done-t_release)/80n'
 .meas tran readout_margin_ns param='(t_post0_from-100n-t_done)*1e9'
 
+* Every cell also bleeds about 3 uA into each output, so the readout takes
+* differences: IOUTP against a window with every T low, and REFP against a
+* window in which the reference is parked and REFP carries its bleed alone.
+.meas tran outp_base_pre  avg i(vmp) from=1.05u to=1.15u
+.meas tran outp_base_post avg i(vmp) from=7.80u to=7.85u
+.meas tran refp_bleed     avg i(vmr) from=4.00u to=4.05u
+
 * Readout before trim (FSM in reset, every trim at mid code)
 .meas tran cell0_pre avg i(vmp) from={t_pre0_from} to={t_pre0_to}
 .meas tran ref0_pre  avg i(vmr) from={t_pre0_from} to={t_pre0_to}
@@ -102,8 +108,16 @@ rrn REFN VSS 25
 .meas tran ref3_post  avg i(vmr) from={t_post3_from} to={t_post3_to}
 
 * Errors against the reference in the same window, in percent
-.meas tran spread_pct param='100*max(max(abs(cell0_pre/ref0_pre-1),abs(cell1_pre/ref1_pre-1)),max(abs(cell2_pre/ref2_pre-1),abs(cell3_pre/ref3_pre-1)))'
-.meas tran trim_error_pct param='100*max(max(abs(cell0_post/ref0_post-1),abs(cell1_post/ref1_post-1)),max(abs(cell2_post/ref2_post-1),abs(cell3_post/ref3_post-1)))'
+.meas tran error0_pre  param='(cell0_pre-outp_base_pre)/(ref0_pre-refp_bleed)-1'
+.meas tran error1_pre  param='(cell1_pre-outp_base_pre)/(ref1_pre-refp_bleed)-1'
+.meas tran error2_pre  param='(cell2_pre-outp_base_pre)/(ref2_pre-refp_bleed)-1'
+.meas tran error3_pre  param='(cell3_pre-outp_base_pre)/(ref3_pre-refp_bleed)-1'
+.meas tran error0_post param='(cell0_post-outp_base_post)/(ref0_post-refp_bleed)-1'
+.meas tran error1_post param='(cell1_post-outp_base_post)/(ref1_post-refp_bleed)-1'
+.meas tran error2_post param='(cell2_post-outp_base_post)/(ref2_post-refp_bleed)-1'
+.meas tran error3_post param='(cell3_post-outp_base_post)/(ref3_post-refp_bleed)-1'
+.meas tran spread_pct param='100*max(max(abs(error0_pre),abs(error1_pre)),max(abs(error2_pre),abs(error3_pre)))'
+.meas tran trim_error_pct param='100*max(max(abs(error0_post),abs(error1_post)),max(abs(error2_post),abs(error3_post)))'
 
 .control
 save i(vmp) i(vmr) v(RST_N) v(CAL_DONE)

@@ -39,7 +39,8 @@ xsense VDDA VDDD VSS CALA CALB VSS SA SB sense
 
 .control
 op
-let i_out_ua = 1e6*v(OUTP1)/25
+* The bleed reaches both outputs, so the cell's own current is the difference
+let i_out_ua = 1e6*(v(OUTP1)-v(OUTN1))/25
 let com_out = v(xon.COM)
 let com_park = v(xpark.COM)
 let com_delta_mv = 1000*(com_park - com_out)

@@ -19,17 +19,17 @@ resolution, so the offset of the comparator and of its sense resistors cancels.
 
 The operating point is given below.
 
-====================================  ================================
-Quantity                              Value
-====================================  ================================
-Unit current I_u                      1 mA / 31 = 32.26 uA
-1 LSB (differential step of one code) 2 I_u = 64.5 uA
-Update rate                           400 MS/s
-Load                                  25 ohm and 2 pF on each output
-Supply VDDA, VDDD                     1.62 to 1.98 V
-Temperature                           -40 to 85 C
-Bias input                            10 uA
-====================================  ================================
+======================================  ================================
+Quantity                                Value
+======================================  ================================
+Unit current I_u                        1 mA / 31 = 32.26 uA
+1 LSB (differential step of one code)   2 I_u = 64.5 uA
+Update rate                             400 MS/s
+Load                                    25 ohm and 2 pF on each output
+Supply VDDA, VDDD                       1.62 to 1.98 V
+Temperature                             -40 to 85 C
+Bias input                              10 uA
+======================================  ================================
 
 2. Pins
 =======
@@ -60,14 +60,14 @@ given below. The input registers take D on CLK_DAC, a leaf of the internal
 clock tree that lags CLK by the tree delay, so data launched on the rising
 edge of CLK would race them.
 
-==================================================  =============
-Parameter                                           Value
-==================================================  =============
-D setup to the rising edge of CLK, at the pins      1.15 ns min
-D hold from the rising edge of CLK, at the pins     1.15 ns min
-Latency, rising edge that takes D to settled output 2 clocks
-RST_N release after supplies and IBIAS are up       2 us min
-==================================================  =============
+=====================================================  =============
+Parameter                                              Value
+=====================================================  =============
+D setup to the rising edge of CLK, at the pins         1.15 ns min
+D hold from the rising edge of CLK, at the pins        1.15 ns min
+Latency, rising edge that takes D to settled output    2 clocks
+RST_N release after supplies and IBIAS are up          2 us min
+=====================================================  =============
 
 The benches launch D 0.1 ns after the falling edge, which gives 1.15 ns of
 setup and 1.35 ns of hold.
@@ -97,7 +97,57 @@ Every figure below is from the schematic with estimated wire loads, at the
 corner named, and names the run that made it. The signoff run in CI renews
 the corner figures of every row on each landing.
 
-.. include:: results.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 10 14 20
+
+   * - Figure
+     - Value
+     - Limit
+     - Corners
+     - Run
+   * - Settled output error, 100-sample stream, whole DAC
+     - 0.026 LSB
+     - 0.5 LSB
+     - tt_1v80_27c
+     - whole, signoff sim, revision 5781d9a
+   * - Power at 400 MS/s (the FSM in d_cosim draws none)
+     - 3.68 mW
+     - 8 mW
+     - tt_1v80_27c
+     - whole, as above
+   * - Unit-cell output impedance at 20 MHz
+     - 414 kohm (ff), 620 kohm (tt), 741 kohm (ss)
+     - 200 kohm min
+     - all three
+     - zout, signoff sim
+   * - Full-scale step settled to 0.5 LSB
+     - 1.23 to 1.46 ns, 1.78 ns at ss with 85 C
+     - 1.5 ns
+     - all three, -40 and 85 C
+     - step, signoff sim
+   * - Calibration clocks, reference and four units
+     - 68.06
+     - 160
+     - tt_1v80_27c
+     - calib, signoff sim, five mismatch samples
+   * - Calibrated unit error against the reference
+     - missed, the trim bias does not settle in time
+     - 0.25 %
+     - all three
+     - calib, CI
+   * - Decision noise, 3 sigma after majority and passes
+     - 0.085 % (tt), 0.120 % (ff)
+     - 0.10 % budget
+     - tt, ff
+     - noise, signoff sim, estimate from .noise
+
+The two plots below show the full-scale step at tt_1v80_27c with 85 C and the
+whole DAC on its 100-sample stream at tt_1v80_27c (doc/plots.py from the
+output files of the step and whole runs above).
+
+.. image:: step.png
+.. image:: whole.png
 
 6. Limitations
 ==============

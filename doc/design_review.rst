@@ -38,8 +38,9 @@ the item stands in signoff/pending.
        M1 keeps VSD at least VDSAT plus margin.
      - benches/cell_op.sp at the three corners prints VSD minus VDSAT of
        M1, M2, M5 and the switch drop.
-     - Met. Margins at ss_1v62_m40c: M1 0.11 V, M2 0.088 V, M5 0.59 V,
-       switch drop 56 mV (cell_op, signoff sim --schematic, 2026-12-20).
+     - Met. Margins at ss_1v62_m40c: M1 0.11 V, M2 0.072 V, M5 0.59 V.
+       The switch drop is 52 to 61 mV over the corners, a little above
+       its 50 mV target (cell_op, signoff sim --schematic, 2026-12-20).
    * - R2
      - high
      - A pfet_01v8 calibration switch lifts the parked common node by
@@ -49,10 +50,11 @@ the item stands in signoff/pending.
        IOUTP and REFP.
      - cell_op prints the parked and output common nodes and the current
        error between the two states.
-     - Open. The parked common node is 38 mV (tt), 25 mV (ss) and 67 mV
-       (ff) above the output one, so ff misses 50 mV. The current error
-       is -0.013 %, -0.027 % and -0.016 %, so ss misses the 0.02 %
-       budget line (cell_op, 2026-12-20).
+     - Met for the 50 mV rule: the parked common node is 22 mV (tt),
+       13 mV (ss) and 47 mV (ff) above the output one. The current error
+       between the two states is 0.020 %, 0.022 % and 0.012 % against the
+       0.02 % budget line, so ss is open (cell_op, signoff sim
+       --schematic, 2026-12-20).
    * - R3
      - high
      - A clock gate in the 400 MHz path pushes settling to 1.64 ns.
@@ -60,8 +62,8 @@ the item stands in signoff/pending.
        leaves. Output capacitance target 15 fF a cell.
      - step prints the tree delay and settle_ns at every corner and both
        temperature ends.
-     - Tree delay 0.28 ns at tt (step, 2026-12-20). Settling is judged in
-       CI at every corner.
+     - Tree delay 0.28 ns at tt, 0.45 ns at ss, -40 C, 0.23 ns at ff
+       (step, signoff sim, 2026-12-20). Settling is case C2.
    * - R4
      - high
      - D[4] reaches T[15] through one register and beats the driver clock
@@ -111,21 +113,27 @@ the item stands in signoff/pending.
      - NMOS pull-up output stage, high level VDDD less one threshold,
        crossing low.
      - step prints the driver delays, the gate high level and the crossing.
-     - At tt the gate high level is 1.12 V (-40 C) and 1.23 V (85 C), the
-       crossing 0.09 V and 0.39 V (step, 2026-12-20).
+     - The gate high level is 0.92 V at ss, -40 C and 1.45 V at ff, 85 C.
+       The crossing is 0.09 V at tt, -40 C but 0.30 V to 0.45 V at hot
+       corners, where it is not low enough (step, signoff sim,
+       2026-12-20; see the settling note).
    * - R10
      - medium
      - A free-running 400 MHz clock makes calib 57,000 to 72,000 points.
      - Time one run first, end at the readout, idle cells as bare cells.
      - The timed calib run, recorded in the calibration timing note.
-     - See the calibration timing note. The analog sample clock now runs
-       only around the readout latches.
+     - See the calibration timing note. The FSM image runs its own clock
+       and the analog sample clock runs only around the readout latches.
    * - R11
      - low
      - The search starts on a moving bias if IBIAS starts late.
      - RST_N released at least 2 us after supplies and IBIAS.
      - calib ramps both over 200 ns and releases RST_N 2.0013 us later.
-     - Met (tests/test_stimulus.py).
+       bias_ramp shows how the bias nodes come up.
+     - Open. The rule holds in the bench (tests/test_stimulus.py) and VBP
+       settles in 0.5 us, but VBT, the trim DAC bias, is still 0.8 V
+       from its final value after 8 us, so 2 us is not enough (see the
+       trim bias note).
    * - C1
      - high
      - D registered on CLK_DAC, up to 0.55 ns after CLK, races data that
@@ -144,6 +152,7 @@ the item stands in signoff/pending.
      - A 3 uA bleed keeps each output cascode conducting, and the cascode
        bias is decoupled with 1.7 pF.
      - step at every corner and both temperature ends.
-     - At tt, 85 C settling fell from 1.77 ns to 1.41 ns with the bleed
-       and the decoupling (step, 2026-12-20). Other corners are judged in
-       CI.
+     - Open. With the bleed and the decoupling the step settles in 1.23
+       to 1.46 ns at tt and ff and at ss, -40 C, but in 1.78 ns at
+       ss_1v62_m40c with 85 C (step, signoff sim, 2026-12-20; see the
+       settling note).

@@ -30,8 +30,28 @@ module cal_fsm_cosim #(
     logic                   cmpclk;
     logic                   parkr;
 
+    logic clk;
+
+`ifdef BENCH_CLOCK
+    // The transistor calibration bench builds this image with its own 400 MHz
+    // clock, first rising edge at BENCH_CLOCK ns, in place of pins[2]. A clock
+    // fed through a bridge would force two analog time points every period.
+    initial begin
+        clk = 1'b0;
+        #(`BENCH_CLOCK);
+        forever begin
+            clk = 1'b1;
+            #1.25;
+            clk = 1'b0;
+            #1.25;
+        end
+    end
+`else
+    assign clk = pins[2];
+`endif
+
     cal_fsm #(.NUNITS(NUNITS)) fsm (
-        .clk      (pins[2]),
+        .clk      (clk),
         .rst_n    (pins[1]),
         .cmp      (pins[0]),
         .trim     (trim),

@@ -38,8 +38,8 @@ def bridges(digital, analog, model):
             f"[{' '.join(analog[start:start + GROUP])}] {model}" for start in range(0, len(digital), GROUP)]
 
 
-def write(units, output):
-    name = f"cal_fsm_n{units}"
+def write(units, output, name=None, delay="2p"):
+    name = name or f"cal_fsm_n{units}"
     outputs = cosim_outputs(units)
     digital_in = [f"d_{pin.lower()}" for pin in INPUTS]
     digital_out = [f"d_{pin.lower()}" for pin in outputs]
@@ -53,7 +53,7 @@ def write(units, output):
         "",
         "* FSM in Icarus, node order follows the wrapper ports MSB first",
         f"acosim [{' '.join(digital_in)}] [{' '.join(digital_out)}] {name}_vvp",
-        f'.model {name}_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/{name}.vvp"] delay=2p)',
+        f'.model {name}_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/{name}.vvp"] delay={delay})',
         "",
         "* Output bridges, eight bits an instance",
         *bridges(digital_out, outputs, f"{name}_dac"),
@@ -69,10 +69,12 @@ def main():
     parser = argparse.ArgumentParser(description="d_cosim subcircuit of cal_fsm")
     parser.add_argument("--units", type=int, required=True)
     parser.add_argument("--output", required=True)
+    parser.add_argument("--name", help="subcircuit and image name (default cal_fsm_nN)")
+    parser.add_argument("--delay", default="2p", help="d_cosim output delay")
     args = parser.parse_args()
     if not 1 <= args.units <= 32:
         sys.exit(f"cosim_netlist: {args.units} units is outside 1 to 32 (ports of at most 32 bits)")
-    write(args.units, args.output)
+    write(args.units, args.output, args.name, args.delay)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,11 @@ KIT_MODELS     := -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_
 
 LOGIC_OUTPUTS := $(LOGIC_BUILD)/thermo_decoder.spice \
                  $(LOGIC_BUILD)/caldac_logic.v \
-                 $(foreach n,$(LOGIC_UNITS),$(LOGIC_BUILD)/cal_fsm_n$(n).vvp $(LOGIC_BUILD)/cal_fsm_n$(n).spice)
+                 $(foreach n,$(LOGIC_UNITS),$(LOGIC_BUILD)/cal_fsm_n$(n).vvp $(LOGIC_BUILD)/cal_fsm_n$(n).spice) \
+                 $(LOGIC_BUILD)/cal_fsm_n4_bench.vvp $(LOGIC_BUILD)/cal_fsm_n4_bench.spice
+
+# First rising edge of the calibration bench's clock, in ns (caldac/stimulus.py)
+BENCH_CLOCK   := 202.5
 
 .PHONY: logic logic-clean
 .DELETE_ON_ERROR:
@@ -48,6 +52,17 @@ $(LOGIC_BUILD)/cal_fsm_n%.vvp: $(COSIM_SOURCES) | $(LOGIC_BUILD)
 
 $(LOGIC_BUILD)/cal_fsm_n%.spice: rtl/cosim_netlist.py | $(LOGIC_BUILD)
 	python3 rtl/cosim_netlist.py --units $* --output $@
+
+# Four units on the bench's own clock, for benches/calib.sp. Its outputs come
+# 1 ns late, as long as the bench's largest time step: d_cosim then never cuts
+# a step that ngspice may still reject, which Icarus can't undo.
+$(LOGIC_BUILD)/cal_fsm_n4_bench.vvp: $(COSIM_SOURCES) | $(LOGIC_BUILD)
+	iverilog $(IVERILOG_FLAGS) -DBENCH_CLOCK=$(BENCH_CLOCK) -s cal_fsm_cosim -P cal_fsm_cosim.NUNITS=4 -o $@ \
+	    $(COSIM_SOURCES) $(KIT_MODELS) 2> $@.log || { cat $@.log >&2; exit 1; }
+	@! grep -v "UNIT_DELAY\|^\s*$$" $@.log | grep -i "error" >&2
+
+$(LOGIC_BUILD)/cal_fsm_n4_bench.spice: rtl/cosim_netlist.py | $(LOGIC_BUILD)
+	python3 rtl/cosim_netlist.py --units 4 --name cal_fsm_n4_bench --delay 1n --output $@
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

@@ -15,8 +15,10 @@ xmr2 IBIAS VBC TRR TRR sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 xrf IBIAS VBP VSS sky130_fd_pr__res_high_po w=1.41 l=14
 
 * 10 uA copy into the NMOS mirror
-xmp1 PC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 NG VBC PC PC sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* No cascode here. A cascode on VBC would leave the copy, and so VBC itself,
+* with no current when VBC starts at VDDA, a second operating point that a
+* supply ramp finds. The copy runs about 1.5 % high for want of it.
+xmp1 NG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Ten 1 uA units
 xnd NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

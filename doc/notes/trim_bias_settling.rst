@@ -1,0 +1,32 @@
+===========================================
+Note: trim DAC bias settles far too slowly
+===========================================
+
+1. Failure
+==========
+
+After a supply and IBIAS ramp, VBT in the bench bias_ramp (five trim DACs)
+was still at 1.78 V after 1 us and at 1.63 V after 8 us, against its final
+0.82 V (signoff sim at tt_1v80_27c, 2026-12-20). Every trim DAC carries no
+current while VBT is that high, so the calibration runs on cells about 7 %
+short of their trimmed current.
+
+2. Cause
+========
+
+The trim DAC unit is a pfet_01v8 of W = 2 um, L = 8 um at 17.6 nA, so each
+DAC holds 255 units, about 4,100 um2 of gate and 35 pF. VBT is a diode of 64
+such units fed with 1.13 uA. From VDDA it slews at about 6 mV/us with five
+DACs, and its small-signal time constant near the final value is about 6 us
+with five DACs and 35 us with all 32. The 2 us between the ramp and the
+release of RST_N is far too short.
+
+3. Fix
+======
+
+Not applied yet. The trim bias needs a driver whose speed does not scale with
+the LSB current, such as a buffered VBT, a start-up pull-down with a
+settled-bias detector, or a trim DAC built from fewer and faster units (a
+current divider from a larger branch). The choice also bears on the DAC's
+mismatch, where five samples at tt already reached 1.08 LSB of DNL. The
+calibration rows stay open until then.

@@ -32,7 +32,17 @@ schematic with estimated wire loads (no block is drawn yet). Each names the
 run that made it; `signoff sim` runs were made on 2026-12-20 from this
 revision, and CI renews every corner on each landing.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Corners | Run |
+|---|---|---|---|---|
+| Settled output error, 100-sample stream, whole DAC | 0.026 LSB | 0.5 LSB | tt_1v80_27c | whole, `signoff sim`, revision 5781d9a |
+| Power at 400 MS/s (the FSM in d_cosim draws none) | 3.68 mW | 8 mW | tt_1v80_27c | whole, as above |
+| Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 741 kohm (ss) | 200 kohm min | all three | zout, `signoff sim` |
+| Full-scale step settled to 0.5 LSB | 1.23 to 1.46 ns; 1.78 ns at ss with 85 C | 1.5 ns | all three, -40 and 85 C | step, `signoff sim` |
+| Unit current, output state | 32.28 uA (tt), 32.19 uA (ss), 32.32 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic` |
+| Calibration clocks, reference and four units | 68.06 | 160 | tt_1v80_27c | calib, `signoff sim`, five mismatch samples |
+| Calibrated unit error against the reference | missed: the trim bias does not settle in time (doc/notes/trim_bias_settling.rst) | 0.25 % | all three | calib, CI |
+| Comparator decision noise, 3 sigma after majority and passes | 0.085 % (tt), 0.120 % (ff) | 0.10 % budget | tt, ff | noise, `signoff sim`, estimate from .noise |
+| Clock tree delay, CLK to driver clock | 0.23 ns (ff) to 0.45 ns (ss, -40 C) | 0.55 ns budget | all three | step, `signoff sim` |
 
 The specification's rows that are not met yet, and the parts not built yet
 (the real-number model and its benches, the logic bench, the stock flow, the
