@@ -56,11 +56,13 @@ print vbp vbc vbt trim_node
 let m1_margin = (v(VDDA) - v(TR1)) - @m.xon.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
 let m2_margin = (v(TR1) - v(xon.COM)) - @m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m3_drop = v(xon.COM) - v(xon.SP)
+* M3 is meant to sit in triode, so its margin is negative by design
+let m3_margin = m3_drop - @m.xon.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m5_margin = (v(xon.SP) - v(OUTP1)) - @m.xon.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m1_park_margin = (v(VDDA) - v(TR2)) - @m.xpark.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
 let m2_park_margin = (v(TR2) - v(xpark.COM)) - @m.xpark.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m7_drop = v(xpark.COM) - v(xpark.SC)
 let m8_park_margin = (v(xpark.SC) - v(CALA)) - @m.xpark.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print m1_margin m2_margin m3_drop m5_margin m1_park_margin m2_park_margin m7_drop m8_park_margin
+print m1_margin m2_margin m3_drop m3_margin m5_margin m1_park_margin m2_park_margin m7_drop m8_park_margin
 .endc
 .end

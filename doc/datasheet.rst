@@ -107,17 +107,17 @@ the corner figures of every row on each landing.
      - Corners
      - Run
    * - Settled output error, 100-sample stream, whole DAC
-     - 0.026 LSB
+     - 0.015 LSB
      - 0.5 LSB
      - tt_1v80_27c
-     - whole, signoff sim, revision 5781d9a
+     - whole, signoff sim, revision 3ff18d0
    * - Power at 400 MS/s (the FSM in d_cosim draws none)
      - 3.68 mW
      - 8 mW
      - tt_1v80_27c
      - whole, as above
    * - Unit-cell output impedance at 20 MHz
-     - 414 kohm (ff), 620 kohm (tt), 741 kohm (ss)
+     - 414 kohm (ff), 620 kohm (tt), 739 kohm (ss)
      - 200 kohm min
      - all three
      - zout, signoff sim

@@ -27,16 +27,18 @@ with the comparator inputs swapped so that its offset cancels.
 
 ## 2. Results
 
-The table below holds the main figures of this revision, all from the
-schematic with estimated wire loads (no block is drawn yet). Each names the
-run that made it; `signoff sim` runs were made on 2026-12-20 from this
-revision, and CI renews every corner on each landing.
+The table below holds the main figures, all from the schematic with estimated
+wire loads (no block is drawn yet). Each names the bench and the `signoff sim`
+run that made it, on 2026-12-20. Some ran before the last change to the bias
+block (a cascode removed from its internal copy, which moves the unit current
+by about 0.1 %); the whole-DAC run names its revision. The CI run of each
+landing prints every row at every corner.
 
 | Figure | Value | Limit | Corners | Run |
 |---|---|---|---|---|
-| Settled output error, 100-sample stream, whole DAC | 0.026 LSB | 0.5 LSB | tt_1v80_27c | whole, `signoff sim`, revision 5781d9a |
+| Settled output error, 100-sample stream, whole DAC | 0.015 LSB | 0.5 LSB | tt_1v80_27c | whole, `signoff sim`, revision 3ff18d0 |
 | Power at 400 MS/s (the FSM in d_cosim draws none) | 3.68 mW | 8 mW | tt_1v80_27c | whole, as above |
-| Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 741 kohm (ss) | 200 kohm min | all three | zout, `signoff sim` |
+| Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 739 kohm (ss) | 200 kohm min | all three | zout, `signoff sim` |
 | Full-scale step settled to 0.5 LSB | 1.23 to 1.46 ns; 1.78 ns at ss with 85 C | 1.5 ns | all three, -40 and 85 C | step, `signoff sim` |
 | Unit current, output state | 32.28 uA (tt), 32.19 uA (ss), 32.32 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic` |
 | Calibration clocks, reference and four units | 68.06 | 160 | tt_1v80_27c | calib, `signoff sim`, five mismatch samples |
