@@ -129,13 +129,13 @@ the corner figures of every row on each landing.
    * - Calibration clocks, reference and four units
      - 68.06
      - 160
-     - tt_1v80_27c
-     - calib, signoff sim, five mismatch samples
+     - all three, five samples each
+     - calib, CI run of revision 3ff18d0
    * - Calibrated unit error against the reference
-     - missed, the trim bias does not settle in time
+     - 0.54 to 1.81 %, missed because the trim bias is still settling
      - 0.25 %
-     - all three
-     - calib, CI
+     - all three, five samples each
+     - calib, CI run of revision 3ff18d0
    * - Decision noise, 3 sigma after majority and passes
      - 0.085 % (tt), 0.120 % (ff)
      - 0.10 % budget

@@ -7,9 +7,12 @@ Note: trim DAC bias settles far too slowly
 
 After a supply and IBIAS ramp, VBT in the bench bias_ramp (five trim DACs)
 was still at 1.78 V after 1 us and at 1.63 V after 8 us, against its final
-0.82 V (signoff sim at tt_1v80_27c, 2026-12-20). Every trim DAC carries no
-current while VBT is that high, so the calibration runs on cells about 7 %
-short of their trimmed current.
+0.82 V (signoff sim at tt_1v80_27c, 2026-12-20). The trim currents therefore
+creep up under the search, and the calibrated cells end 0.54 to 1.81 % away
+from the reference against the 0.25 % limit (calib at the three corners, five
+mismatch samples each, CI run of revision 3ff18d0), although the search itself
+finishes in 68.06 calibration clocks. In those runs 87 of the 120 search
+passes ended at an end of the trim range and were reported so.
 
 2. Cause
 ========

@@ -41,8 +41,8 @@ landing prints every row at every corner.
 | Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 739 kohm (ss) | 200 kohm min | all three | zout, `signoff sim` |
 | Full-scale step settled to 0.5 LSB | 1.23 to 1.46 ns; 1.78 ns at ss with 85 C | 1.5 ns | all three, -40 and 85 C | step, `signoff sim` |
 | Unit current, output state | 32.28 uA (tt), 32.19 uA (ss), 32.32 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic` |
-| Calibration clocks, reference and four units | 68.06 | 160 | tt_1v80_27c | calib, `signoff sim`, five mismatch samples |
-| Calibrated unit error against the reference | missed: the trim bias does not settle in time (doc/notes/trim_bias_settling.rst) | 0.25 % | all three | calib, CI |
+| Calibration clocks, reference and four units | 68.06 | 160 | all three, five mismatch samples each | calib, CI run of revision 3ff18d0 |
+| Calibrated unit error against the reference | 0.54 to 1.81 %, missed: the trim bias is still settling during calibration (doc/notes/trim_bias_settling.rst) | 0.25 % | all three, five mismatch samples each | calib, CI run of revision 3ff18d0 |
 | Comparator decision noise, 3 sigma after majority and passes | 0.085 % (tt), 0.120 % (ff) | 0.10 % budget | tt, ff | noise, `signoff sim`, estimate from .noise |
 | Clock tree delay, CLK to driver clock | 0.23 ns (ff) to 0.45 ns (ss, -40 C) | 0.55 ns budget | all three | step, `signoff sim` |
 
