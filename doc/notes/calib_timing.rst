@@ -49,8 +49,10 @@ side by side.
 2. Cost in CI
 =============
 
-CI runs fifteen calib samples, three whole-DAC runs of about 25 minutes each,
-six step runs of about 4 minutes each and the short benches. That is about
-400 core-minutes, well over the 30 minutes on eight cores that CI aims at.
-The calib bench is the larger share, and it is where a cheaper trim DAC and
-bias (fewer, faster units) would also pay.
+CI runs fifteen calib samples, three whole-DAC runs, six step runs and the
+short benches. In the CI run of revision 3ff18d0 on a clean clone the spec
+check took 4,295 s (72 minutes) on eight cores. The calib samples took about
+20 minutes each, eight at a time, and the whole-DAC runs about 30 minutes each
+at the end. That is well over the 30 minutes that CI aims at. The calib bench
+is the larger share, and it is where a cheaper trim DAC and bias (fewer,
+faster units) would also pay.
