@@ -18,13 +18,20 @@ A time point of this netlist costs about 0.13 s on one thread, mostly BSIM4
 evaluation. With the largest step at 20 ps the run is forced to at least 50
 points a nanosecond, even where nothing moves between clock edges.
 
+Two more causes turned up later. Every deck whose control section holds
+``run`` was simulated twice, because batch mode runs the netlist's analysis
+again after the control section. And the default sparse solver took twice the
+time of KLU on these netlists.
+
 3. Fix
 ======
 
-The benches set a largest step of 100 ps and let the truncation error control
-refine the edges. A 6 ns probe of the step bench then took 72 time points
-against 310. The step bench holds each code for 8 periods in place of 20, which
-still leaves 20 ns for the final value. Both changes leave the measured
-quantities as they were: the settled samples and the settling instants are read
-from interpolated waveforms, and the measurement refuses a waveform whose points
-are too sparse near a sampling instant or a crossing.
+The control sections end with ``quit``, and the transient benches set
+``.option klu``. The largest step is 50 ps in step, 200 ps in whole and 1 ns in
+calib, and the truncation error control refines the edges. The step bench
+holds each code for 8 periods in place of 20, which still leaves 20 ns for the
+final value. None of this changes what is measured: the settled samples and
+the settling instants are read from interpolated waveforms, and the
+measurement refuses a waveform whose points are too sparse near a sampling
+instant (0.25 ns) or a crossing (0.1 ns). The step bench now runs in about 4
+minutes and the whole bench in about 25 minutes on one core.
