@@ -120,12 +120,12 @@ the corner figures of every row on each landing.
      - 414 kohm (ff), 620 kohm (tt), 739 kohm (ss)
      - 200 kohm min
      - all three
-     - zout, signoff sim
+     - zout, CI run of revision 3ff18d0
    * - Full-scale step settled to 0.5 LSB
      - 1.23 to 1.46 ns, 1.78 ns at ss with 85 C
      - 1.5 ns
      - all three, -40 and 85 C
-     - step, signoff sim
+     - step, CI run of revision 3ff18d0
    * - Calibration clocks, reference and four units
      - 68.06
      - 160
@@ -137,14 +137,15 @@ the corner figures of every row on each landing.
      - all three, five samples each
      - calib, CI run of revision 3ff18d0
    * - Decision noise, 3 sigma after majority and passes
-     - 0.085 % (tt), 0.120 % (ff)
+     - 0.085 % (tt), 0.121 % (ff)
      - 0.10 % budget
      - tt, ff
-     - noise, signoff sim, estimate from .noise
+     - noise, signoff sim at revision 3ab26c9, estimate from .noise
 
-The two plots below show the full-scale step at tt_1v80_27c with 85 C and the
-whole DAC on its 100-sample stream at tt_1v80_27c (doc/plots.py from the
-output files of the step and whole runs above).
+The two plots below show the full-scale step at tt_1v80_27c with 85 C, from a
+signoff sim run made before the last bias change (1.40 ns, as in CI), and the
+whole DAC on its 100-sample stream at tt_1v80_27c, from the whole run above.
+Both were drawn by doc/plots.py from the runs' output files.
 
 .. image:: step.png
 .. image:: whole.png

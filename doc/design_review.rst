@@ -79,7 +79,7 @@ the item stands in signoff/pending.
      - Three firings a decision with a majority, noise from .noise.
      - benches/noise.sp at tt and ff, estimate from .noise.
      - Open. 3-sigma after majority and two passes is 0.085 % at tt and
-       0.120 % at ff against 0.10 %. Firings 10 ns apart are 0.44 to 0.62
+       0.121 % at ff against 0.10 %. Firings 10 ns apart are 0.44 to 0.62
        correlated, because the preamplifier output limits the chain to
        9 to 14 MHz (noise, 2026-12-20, see the noise note).
    * - R6

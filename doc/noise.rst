@@ -27,7 +27,10 @@ in SA minus SB.
 2. Results
 ==========
 
-The figures below are estimates from .noise on the schematic. The
+The figures below are estimates from .noise on the schematic, from runs made
+before the last change to the bias block. A rerun at revision 3ab26c9 gives
+0.0441 % and 0.0676 % for one firing and 0.085 % and 0.121 % at 3 sigma, at
+tt and ff. The
 current-equivalent is the input-referred voltage divided by the sense
 resistance and by I_u = 32.26 uA, for one firing at one sigma.
 

@@ -28,23 +28,23 @@ with the comparator inputs swapped so that its offset cancels.
 ## 2. Results
 
 The table below holds the main figures, all from the schematic with estimated
-wire loads (no block is drawn yet). Each names the bench and the `signoff sim`
-run that made it, on 2026-12-20. Some ran before the last change to the bias
-block (a cascode removed from its internal copy, which moves the unit current
-by about 0.1 %); the whole-DAC run names its revision. The CI run of each
-landing prints every row at every corner.
+wire loads (no block is drawn yet). Each names the bench and the run that made
+it, on 2026-12-20: a `signoff sim` run at a named revision, or the CI run of a
+clean clone of revision 3ff18d0. The clock tree delay is from a `signoff sim`
+run made before the last change to the bias block (a cascode removed from its
+internal copy), which does not touch the clock path.
 
 | Figure | Value | Limit | Corners | Run |
 |---|---|---|---|---|
 | Settled output error, 100-sample stream, whole DAC | 0.015 LSB | 0.5 LSB | tt_1v80_27c | whole, `signoff sim`, revision 3ff18d0 |
 | Power at 400 MS/s (the FSM in d_cosim draws none) | 3.68 mW | 8 mW | tt_1v80_27c | whole, as above |
-| Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 739 kohm (ss) | 200 kohm min | all three | zout, `signoff sim` |
-| Full-scale step settled to 0.5 LSB | 1.23 to 1.46 ns; 1.78 ns at ss with 85 C | 1.5 ns | all three, -40 and 85 C | step, `signoff sim` |
+| Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 739 kohm (ss) | 200 kohm min | all three | zout, CI run of revision 3ff18d0 |
+| Full-scale step settled to 0.5 LSB | 1.23 to 1.46 ns; 1.78 ns at ss with 85 C | 1.5 ns | all three, -40 and 85 C | step, CI run of revision 3ff18d0 |
 | Unit current, output state | 32.28 uA (tt), 32.19 uA (ss), 32.32 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic` |
 | Calibration clocks, reference and four units | 68.06 | 160 | all three, five mismatch samples each | calib, CI run of revision 3ff18d0 |
 | Calibrated unit error against the reference | 0.54 to 1.81 %, missed: the trim bias is still settling during calibration (doc/notes/trim_bias_settling.rst) | 0.25 % | all three, five mismatch samples each | calib, CI run of revision 3ff18d0 |
-| Comparator decision noise, 3 sigma after majority and passes | 0.085 % (tt), 0.120 % (ff) | 0.10 % budget | tt, ff | noise, `signoff sim`, estimate from .noise |
-| Clock tree delay, CLK to driver clock | 0.23 ns (ff) to 0.45 ns (ss, -40 C) | 0.55 ns budget | all three | step, `signoff sim` |
+| Comparator decision noise, 3 sigma after majority and passes | 0.085 % (tt), 0.121 % (ff) | 0.10 % budget | tt, ff | noise, `signoff sim`, revision 3ab26c9, estimate from .noise |
+| Clock tree delay, CLK to driver clock | 0.23 ns (ff) to 0.45 ns (ss, -40 C) | 0.55 ns budget | all three | step, `signoff sim` before the last bias change |
 
 The specification's rows that are not met yet, and the parts not built yet
 (the real-number model and its benches, the logic bench, the stock flow, the
