@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all deps test whole netlists clean
+.PHONY: all deps test whole netlists layout clean
 
-all: deps logic stimuli
+all: deps logic stimuli layout
 
 # Packages from Debian and PyPI; pydsm builds against OpenBLAS
 deps: build/deps.stamp
@@ -14,7 +14,7 @@ deps: build/deps.stamp
 build/deps.stamp:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq libopenblas-dev patch >/dev/null
-	$(PYTHON) -m pip install -q --root-user-action=ignore numpy scipy pytest pydsm
+	$(PYTHON) -m pip install -q --root-user-action=ignore numpy scipy pytest pydsm klayout matplotlib
 	mkdir -p build && touch $@
 
 include rtl/logic.mk
@@ -31,6 +31,11 @@ whole: all
 # Rewrites the committed array netlists and decks from their generator
 netlists:
 	$(PYTHON) spice/netlists.py
+
+# Drawn cell array, rebuilt on every call since the script takes 2 s
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/cell_array.py build/layout/cell_array.gds
 
 clean: clean-stimuli logic-clean
 	rm -rf build

@@ -1,5 +1,6 @@
 calib: reference and four unit cells calibrated on transistors
 
+.include ibias_source.spice
 .include ../spice/bias.spice
 .include ../spice/unit_cell.spice
 .include ../spice/cell_array.spice
@@ -19,7 +20,7 @@ calib: reference and four unit cells calibrated on transistors
 vvss VSS 0 0
 
 * Bias and clock
-xbias VDDA VSS IBIAS VBP VBC VBT VBA bias
+xbias VDDA VSS IBIAS VBP VBC VBA bias
 xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CKR clock_tree
 
 * Calibration logic built for four units. Its image runs its own 400 MHz
@@ -42,11 +43,11 @@ xdriver3  VDDD VSS CK0 T3   PARK3  GP3  GN3  GC3  driver
 xdriver31 VDDD VSS CK3 VDDD PARK31 GP31 GN31 GC31 driver
 
 * Trim DACs; the reference sits at mid code
-xtrim0  VDDA VDDD VSS VBT TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 TR0 trim_dac
-xtrim1  VDDA VDDD VSS VBT TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TR1 trim_dac
-xtrim2  VDDA VDDD VSS VBT TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TR2 trim_dac
-xtrim3  VDDA VDDD VSS VBT TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 TR3 trim_dac
-xtrim31 VDDA VDDD VSS VBT VDDD VSS VSS VSS VSS VSS VSS VSS TR31 trim_dac
+xtrim0  VDDA VSS VBP TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 TR0 trim_dac
+xtrim1  VDDA VSS VBP TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TR1 trim_dac
+xtrim2  VDDA VSS VBP TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 TR2 trim_dac
+xtrim3  VDDA VSS VBP TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 TR3 trim_dac
+xtrim31 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR31 trim_dac
 
 * The other 27 units as bare cells, gates tied to steer into IOUTN
 xarray VDDA VSS VBP VBC
@@ -83,9 +84,12 @@ rrn REFN VSS 25
 * Every cell also bleeds about 3 uA into each output, so the readout takes
 * differences: IOUTP against a window with every T low, and REFP against a
 * window in which the reference is parked and REFP carries its bleed alone.
+* The drivers latch T low at 0.9 us, so both base windows must agree to a
+* small fraction of a cell.
 .meas tran outp_base_pre  avg i(vmp) from=1.05u to=1.15u
 .meas tran outp_base_post avg i(vmp) from=7.80u to=7.85u
 .meas tran refp_bleed     avg i(vmr) from=4.00u to=4.05u
+.meas tran base_shift_cells param='(outp_base_pre-outp_base_post)*31/1m'
 
 * Readout before trim (FSM in reset, every trim at mid code)
 .meas tran cell0_pre avg i(vmp) from={t_pre0_from} to={t_pre0_to}

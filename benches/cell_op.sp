@@ -1,5 +1,6 @@
 cell_op: unit cell operating point in the output and parked states
 
+.include ibias_source.spice
 .include ../spice/bias.spice
 .include ../spice/unit_cell.spice
 .include ../spice/trim_dac.spice
@@ -9,15 +10,15 @@ cell_op: unit cell operating point in the output and parked states
 vvss  VSS  0 0
 vvdda VDDA 0 {vdd}
 vvddd VDDD 0 {vdd}
-ibias IBIAS VSS 10u
-rbias IBIAS VSS 50meg
+iref IBREF 0 10u
+xsource VDDA IBREF IBIAS ibias_source
 
-xbias VDDA VSS IBIAS VBP VBC VBT VBA bias
+xbias VDDA VSS IBIAS VBP VBC VBA bias
 
 * Trim DACs at mid code
-xtrim1 VDDA VDDD VSS VBT VDDD VSS VSS VSS VSS VSS VSS VSS TR1 trim_dac
-xtrim2 VDDA VDDD VSS VBT VDDD VSS VSS VSS VSS VSS VSS VSS TR2 trim_dac
-xtrim3 VDDA VDDD VSS VBT VDDD VSS VSS VSS VSS VSS VSS VSS TR3 trim_dac
+xtrim1 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR1 trim_dac
+xtrim2 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR2 trim_dac
+xtrim3 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR3 trim_dac
 
 * Driver levels: GP low on, GN at the driver's high level, GC high
 egate GHI VSS VDDD VSS 0.72
@@ -39,20 +40,22 @@ xsense VDDA VDDD VSS CALA CALB VSS SA SB sense
 
 .control
 op
-* The bleed reaches both outputs, so the cell's own current is the difference
-let i_out_ua = 1e6*(v(OUTP1)-v(OUTN1))/25
+* The cell's own current is M2's in both states. The bleeds reach the
+* outputs but never CAL, so an output-side difference would mix them in.
+let i_out_ua = 1e6*abs(@m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_park_ua = 1e6*abs(@m.xpark.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_cal_ua = 1e6*i(vmpark)
 let com_out = v(xon.COM)
 let com_park = v(xpark.COM)
 let com_delta_mv = 1000*(com_park - com_out)
 let sense_v = v(SA)
-let i_park_ua = 1e6*i(vmpark)
 let park_error_pct = 100*(i_park_ua/i_out_ua - 1)
-print i_out_ua i_park_ua park_error_pct com_out com_park com_delta_mv sense_v
+let ibias_pin = v(IBIAS)
+print i_out_ua i_park_ua i_cal_ua park_error_pct com_out com_park com_delta_mv sense_v ibias_pin
 let vbp = v(VBP)
 let vbc = v(VBC)
-let vbt = v(VBT)
 let trim_node = v(TR1)
-print vbp vbc vbt trim_node
+print vbp vbc trim_node
 let m1_margin = (v(VDDA) - v(TR1)) - @m.xon.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
 let m2_margin = (v(TR1) - v(xon.COM)) - @m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let m3_drop = v(xon.COM) - v(xon.SP)

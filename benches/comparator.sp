@@ -33,10 +33,10 @@ cna NA 0 50f
 cnb NB 0 50f
 
 * switch and output cascode copies with gates at VSS, wells at the common node
-xma7 NA7 0 NA  NA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma8 CALA 0 NA7 NA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb7 NB7 0 NB  NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb8 CALB 0 NB7 NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma7 NA7 0 NA  NA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+xma8 CALA 0 NA7 NA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xmb7 NB7 0 NB  NB sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+xmb8 CALB 0 NB7 NB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
 * ------------------------------------------------------------------------------
 * SWAP and CMPCLK from logic outputs

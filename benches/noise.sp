@@ -3,6 +3,7 @@ noise testbench: calibration path noise of one comparator decision
 * noise.sp : noise of one comparator decision
 * ==============================================================================
 
+.include ibias_source.spice
 .include ../spice/bias.spice
 .include ../spice/unit_cell.spice
 .include ../spice/trim_dac.spice
@@ -16,13 +17,13 @@ noise testbench: calibration path noise of one comparator decision
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
 vvss VSS 0 0
-ibias IBIAS VSS 10u
-rbias IBIAS VSS 50meg
+iref IBREF 0 10u
+xsource VDDA IBREF IBIAS ibias_source
 
-xbias VDDA VSS IBIAS VBP VBC VBT VBA bias
+xbias VDDA VSS IBIAS VBP VBC VBA bias
 
 * Gates of the other 30 cells on VBP and VBC
-xvbpload VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 m=90 mult=90 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvbpload VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 m=120 mult=120 ad=0.995 as=0.995 pd=7.44 ps=7.44
 xvbcload VDDA VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=30 mult=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
@@ -38,8 +39,8 @@ xref  VDDA VSS VBP VBC TRB PARKHI PARKHI PARKLO OUTPB OUTNB CALB unit_cell
 * Unit code 128 from the logic, reference tied to 128 as in the core
 rch VDDD CODEHI 1k
 rcl CODELO VSS 1k
-xtrima VDDA VDDD VSS VBT CODEHI CODELO CODELO CODELO CODELO CODELO CODELO CODELO TRA trim_dac
-xtrimb VDDA VDDD VSS VBT VDDD VSS VSS VSS VSS VSS VSS VSS TRB trim_dac
+xtrima VDDA VSS VBP CODEHI CODELO CODELO CODELO CODELO CODELO CODELO CODELO TRA trim_dac
+xtrimb VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TRB trim_dac
 
 * Output loads, 25 ohm and 2 pF a side
 rlpa OUTPA VSS 25

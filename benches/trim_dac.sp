@@ -1,24 +1,26 @@
-trim_dac testbench: transfer, linearity and output compliance
+trim_dac: codes, DNL and compliance of one trim DAC on the bias block
 * ==============================================================================
 * trim_dac.sp : trim DAC codes, DNL and compliance
 * ==============================================================================
 
+.include ibias_source.spice
+.include ../spice/bias.spice
 .include ../spice/trim_dac.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, bias and the load of the array on VBP
 * ------------------------------------------------------------------------------
+vss  VSS  0 0
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
-
-* VBT diode as the bias block will reproduce it: 64 units at 64 LSB
-xdiode VBT VBT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibt VBT 0 1.032u
+iref IBREF 0 10u
+xsource VDDA IBREF IBIAS ibias_source
+xbias VDDA VSS IBIAS VBP VBC VBA bias
+xvbpload VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 m=128 mult=128 ad=0.995 as=0.995 pd=7.44 ps=7.44
 
 * ------------------------------------------------------------------------------
 * Bits from logic outputs
 * ------------------------------------------------------------------------------
-* bit k of the swept code, 0 or VDDD
 vcode CODE 0 0
 bb7 S7 0 v = v(VDDD) * (floor((v(CODE) + 0.5) / 128) - 2 * floor((v(CODE) + 0.5) / 256))
 bb6 S6 0 v = v(VDDD) * (floor((v(CODE) + 0.5) / 64) - 2 * floor((v(CODE) + 0.5) / 128))
@@ -38,47 +40,41 @@ rb1 S1 B1 1k
 rb0 S0 B0 1k
 
 * ------------------------------------------------------------------------------
-* Trim node held by a bench source
+* Trim node held at the cells' level
 * ------------------------------------------------------------------------------
-vtrim TRIM 0 {vdd-0.5}
+vtrim TRIM 0 {vdd-0.44}
 
-xdut VDDA VDDD 0 VBT B7 B6 B5 B4 B3 B2 B1 B0 TRIM trim_dac
+xdut VDDA VSS VBP B7 B6 B5 B4 B3 B2 B1 B0 TRIM trim_dac
 
 .control
 set noaskquit
 
-* every code at the nominal trim node
+* every code, cell current rising as the sink falls
 dc vcode 0 255 1
-let current = i(vtrim)
-let lsb = (current[255] - current[0]) / 255
-let step = current[1,255] - current[0,254]
+let cell = i(vtrim)
+let lsb = (cell[255] - cell[0]) / 255
+let step = cell[1,255] - cell[0,254]
 let dnl = step / lsb - 1
-let ideal = current[0] + lsb * vector(256)
-let inl = (current - ideal) / lsb
-let dnl_worst = vecmax(abs(dnl))
-let inl_worst = vecmax(abs(inl))
+let ideal = cell[0] + lsb * vector(256)
+let inl = (cell - ideal) / lsb
+let dnl_worst_lsb = vecmax(abs(dnl))
+let inl_worst_lsb = vecmax(abs(inl))
 let lsb_na = lsb * 1e9
-let zero_code_na = current[0] * 1e9
-let full_scale_ua = current[255] * 1e6
-let mid_code_ua = current[128] * 1e6
-echo "lsb_na = $&lsb_na"
-echo "zero_code_na = $&zero_code_na"
-echo "full_scale_ua = $&full_scale_ua"
-echo "mid_code_ua = $&mid_code_ua"
-echo "dnl_worst_lsb = $&dnl_worst"
-echo "inl_worst_lsb = $&inl_worst"
+let range_ua = (cell[255] - cell[0]) * 1e6
+let mid_sink_ua = -cell[128] * 1e6
+print lsb_na range_ua mid_sink_ua dnl_worst_lsb inl_worst_lsb
 set lsb_value = $&lsb
 
-* full scale against the trim node, 1.15 V to VDDA - 0.35 V
-alter vcode dc = 255
+* code 0 against the trim node, 1.0 V to VDDA - 0.3 V
+alter vcode dc = 0
 op
-let trim_top = v(vdda) - 0.35
+let trim_top = v(vdda) - 0.3
 set trim_top = $&trim_top
-dc vtrim 1.15 $trim_top 0.01
-let current = i(vtrim)
-let last = length(current) - 1
-let compliance_lsb = (current[0] - current[last]) / $lsb_value
-echo "compliance_lsb = $&compliance_lsb"
+dc vtrim 1.0 $trim_top 0.01
+let sink = -i(vtrim)
+let last = length(sink) - 1
+let compliance_lsb = abs(sink[0] - sink[last]) / $lsb_value
+print compliance_lsb
 .endc
 
 .end

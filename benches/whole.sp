@@ -1,5 +1,6 @@
 whole: the whole DAC converting a 100-sample stream, FSM held in reset
 
+.include ibias_source.spice
 .include ../spice/caldac_core.spice
 .include ../build/stimulus/whole.spice
 

@@ -41,6 +41,7 @@ WINDOW_SETTLE   = 100e-9
 PRE_START       = 1.2e-6
 POST_START      = 7.9e-6
 CALIB_CELLS     = 4
+STATE_LATCH     = 0.9e-6       # every driver takes T low before the base window
 BURST_EDGES     = (-2, -1, 0, 1)   # rising edges of CLK around a readout latch
 
 DATA_NETS = ["D4", "D3", "D2", "D1", "D0"]
@@ -79,12 +80,14 @@ def driven_pin(net, points, ohms):
 
 
 def bias_pin(ramp=None):
-    """IBIAS sink with the source's own resistance and capacitance."""
+    """IBIAS source: a PMOS mirror of the bench's reference, with the
+    source's own capacitance on the pin."""
     if ramp is None:
-        source = "istim_ibias IBIAS 0 dc 10u"
+        reference = "istim_ibias STIM_IBIAS 0 dc 10u"
     else:
-        source = f"istim_ibias IBIAS 0 pwl(0 0 {seconds(ramp)} 10u)"
-    return "\n".join([source, "rstim_ibias IBIAS 0 50meg",
+        reference = f"istim_ibias STIM_IBIAS 0 pwl(0 0 {seconds(ramp)} 10u)"
+    return "\n".join([reference,
+                      "xstim_ibias VDDA STIM_IBIAS IBIAS ibias_source",
                       "cstim_ibias IBIAS 0 0.2p"])
 
 
@@ -302,9 +305,10 @@ def calib():
     # analog clock pin only needs edges where the drivers latch a readout code,
     # and a free-running one would cost most of the run time.
     latches = sorted({edge_of(window["latch"]) for window in windows}
-                     | {edge_of(window["latch"] + WINDOW) for window in windows})
+                     | {edge_of(window["latch"] + WINDOW) for window in windows}
+                     | {edge_of(STATE_LATCH)})
     bursts = [latch + offset for latch in latches for offset in BURST_EDGES]
-    cards += ["", "* clock bursts around the readout latch edges"]
+    cards += ["", "* clock bursts around the readout latch edges and the state latch"]
     cards.append(driven_pin("CLK", burst_points(t0, bursts), CLOCK_OHMS))
     cards += ["", "* reset release launched on a falling edge, seen at 2.2 us"]
     cards.append(driven_pin("RST_N", logic_points(0, [(release, 1)]),
@@ -328,6 +332,7 @@ def calib():
         "supply_ohms": SUPPLY_OHMS,
         "reset_release": release,
         "clock_edges": [t0 + n * PERIOD for n in sorted(set(bursts))],
+        "state_latch": STATE_LATCH,
         "windows": windows,
         "t_stop": t_stop,
     })

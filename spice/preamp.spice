@@ -36,8 +36,8 @@ xrn OUTN VSS VSS sky130_fd_pr__res_high_po w=1 l=670
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cwire_tail TAIL VSS 5f
-cwire_outp OUTP VSS 5f
-cwire_outn OUTN VSS 5f
+cw_tail TAIL VSS 5f
+cw_outp OUTP VSS 5f
+cw_outn OUTN VSS 5f
 
 .ends preamp

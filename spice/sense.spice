@@ -33,9 +33,9 @@ xin SWAPB SWAP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cwire_cala CALA VSS 10f
-cwire_calb CALB VSS 10f
-cwire_sa   SA   VSS 5f
-cwire_sb   SB   VSS 5f
+cw_cala CALA VSS 10f
+cw_calb CALB VSS 10f
+cw_sa   SA   VSS 5f
+cw_sb   SB   VSS 5f
 
 .ends sense

@@ -59,8 +59,8 @@ xdn QD   Q  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cwire_outa OUTA VSS 2f
-cwire_outb OUTB VSS 2f
-cwire_out  OUT  VSS 3f
+cw_outa OUTA VSS 2f
+cw_outb OUTB VSS 2f
+cw_out  OUT  VSS 3f
 
 .ends strongarm

@@ -6,12 +6,14 @@
 * calibration output (CALA for a unit, CALB for the reference).
 .subckt unit_cell VDDA VSS VBP VBC TRIM GP GN GC IOUTP IOUTN CAL
 
-* Source, three fingers of 10 uA, one finger each of the replica in bias
-* W/L 1.6 keeps VSG at 1.47 V and VDSAT at 0.3 V at ss, 1.62 V, -40 C.
-* 30 um2 gives about 0.6 % current sigma, inside the trim range.
-xm1a TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1b TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Source, four fingers of 8.58 uA, one finger each of the replica in bias
+* Mid-code trim sinks 2.05 uA at the trim node, so M1 carries I_u + 2.05 uA.
+* W/L 1.37 keeps VSG at 1.47 V and VDSAT at 0.3 V at ss, 1.62 V, -40 C.
+* 34 um2 gives about 0.6 % current sigma, inside the trim range.
+xm1a TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 ad=0.995 as=0.995 pd=7.44 ps=7.44
+xm1b TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 ad=0.995 as=0.995 pd=7.44 ps=7.44
+xm1c TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 ad=0.995 as=0.995 pd=7.44 ps=7.44
+xm1d TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 ad=0.995 as=0.995 pd=7.44 ps=7.44
 
 * Source cascode, well on its source so no body effect
 * lvt because a pfet_01v8 here needs VBC below VSS at ss, -40 C.
@@ -39,13 +41,4 @@ xm8 CAL VSS SC COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 p
 * current to both outputs, so the differential output does not see it.
 xm9  SP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm10 SN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Estimated wire loads
-cw_trim TRIM VSS 3f
-cw_com  COM  VSS 4f
-cw_sp   SP   VSS 1.5f
-cw_sn   SN   VSS 1.5f
-cw_sc   SC   VSS 1.5f
-cw_outp IOUTP VSS 3f
-cw_outn IOUTN VSS 3f
 .ends unit_cell

@@ -130,11 +130,12 @@ def test_series_resistors(bench, net, ohms):
 
 
 @pytest.mark.parametrize("bench", ["whole", "step"])
-def test_bias_sink(bench):
+def test_bias_source(bench):
     text = stimulus.BENCHES[bench]().text
-    assert "istim_ibias IBIAS 0 dc 10u" in text
-    assert "rstim_ibias IBIAS 0 50meg" in text
+    assert "istim_ibias STIM_IBIAS 0 dc 10u" in text
+    assert "xstim_ibias VDDA STIM_IBIAS IBIAS ibias_source" in text
     assert "cstim_ibias IBIAS 0 0.2p" in text
+    assert "istim_ibias IBIAS" not in text
 
 
 def test_clock_period_and_first_edge(whole):
@@ -272,7 +273,7 @@ def test_calib_supplies_reset_and_clock(calib):
     for net in ("VDDA", "VDDD"):
         points, _ = pin_wave(calib.text, net)
         assert points == [(0.0, "0"), (pytest.approx(200e-9), "{vdd}")]
-    assert "istim_ibias IBIAS 0 pwl(0 0 200n 10u)" in calib.text
+    assert "istim_ibias STIM_IBIAS 0 pwl(0 0 200n 10u)" in calib.text
 
     clock, _ = pin_wave(calib.text, "CLK")
     assert crossings(clock)[0][0] > 200e-9
@@ -301,3 +302,15 @@ def test_wrong_code_count_fails():
         stimulus.whole(codes=[0] * 10)
     with pytest.raises(ValueError):
         stimulus.whole(codes=[32] * 104)
+
+
+def test_calib_drivers_latch_low_before_the_base_window(calib):
+    clock, _ = pin_wave(calib.text, "CLK")
+    rises = [t for t, level, _ in crossings(clock) if level == "{vdd}"]
+    base_start = 1.05e-6
+    early = [t for t in rises if t < base_start]
+    assert early, "no clock edge before the base window"
+    assert any(t == pytest.approx(stimulus.STATE_LATCH, abs=TOLERANCE) for t in early)
+    for cell in range(stimulus.CALIB_CELLS):
+        points, _ = pin_wave(calib.text, f"T{cell}")
+        assert all(level_at(points, t) == "0" for t in early)
