@@ -65,12 +65,15 @@ let mid_sink_ua = -cell[128] * 1e6
 print lsb_na range_ua mid_sink_ua dnl_worst_lsb inl_worst_lsb
 set lsb_value = $&lsb
 
-* code 0 against the trim node, 1.0 V to VDDA - 0.3 V
+* code 0 against the trim node, VDDA - 0.7 V to VDDA - 0.3 V
+* The cells hold it at VDDA - 0.44 V to VDDA - 0.58 V over the corners.
 alter vcode dc = 0
 op
+let trim_low = v(vdda) - 0.7
 let trim_top = v(vdda) - 0.3
+set trim_low = $&trim_low
 set trim_top = $&trim_top
-dc vtrim 1.0 $trim_top 0.01
+dc vtrim $trim_low $trim_top 0.01
 let sink = -i(vtrim)
 let last = length(sink) - 1
 let compliance_lsb = abs(sink[0] - sink[last]) / $lsb_value

@@ -10,8 +10,8 @@ SKY130 process (sky130A, 1.8 V devices). It converts a third-order
 noise-shaped 5-bit stream at 400 MS/s into a differential current of 1 mA full
 scale for a 20 MHz transmit baseband. Thirty-one unit cells and one reference
 cell are cascoded PMOS sources with cascoded differential switches and latched
-reduced-swing drivers. Each cell has an 8-bit trim current DAC on the drain of
-its source transistor. After reset a calibration state machine compares every
+reduced-swing drivers. Each cell has an 8-bit trim current DAC that sinks
+current from the drain of its source transistor. After reset a calibration state machine compares every
 unit cell with the reference cell through one comparator and sets its trim
 code by successive approximation. Each cell is searched twice with the
 comparator inputs swapped, and the sum of the two results is kept at half-step
@@ -42,8 +42,8 @@ Pin       Direction  Function
 VDDA      supply     Cells, bias, trim DACs, comparator
 VDDD      supply     Drivers, clock tree, decoder, calibration logic
 VSS       ground     Common ground and substrate
-IBIAS     input      10 uA drawn out of the pin, which sits one PMOS VSG below
-                     VDDA (0.10 V to 0.60 V above VSS over corners)
+IBIAS     input      10 uA into the pin, which sits one NMOS VGS above VSS
+                     (0.69 V to 0.78 V over corners, section 5)
 CLK       input      400 MHz sample clock
 D[4:0]    input      Offset-binary code 0 to 31
 RST_N     input      Active low, asynchronous assertion
@@ -76,21 +76,66 @@ setup and 1.35 ns of hold.
 ==============
 
 RST_N is released at least 2 us after the supplies and IBIAS are up, so the
-bias has settled on the 96 source fingers. The state machine then waits 4
-calibration clocks (CALCLK = CLK/32, 80 ns) and trims unit cells 0 to 30 in
-turn, 16 calibration clocks a cell: one park settle, 7 decisions with SWAP
-low, one swap settle and 7 decisions with SWAP high. Each decision is the
-majority of three StrongARM firings on CMPCLK (CLK/4). The trim register
-loads c0 + c1 + 1, with an LSB of half a search step. The whole calibration
-takes 500 calibration clocks (40 us at 400 MHz). During calibration the
-decoder's input registers are held, so only the cell under test moves. The
-state machine's clock gate is open only from reset release to CAL_DONE.
+bias has settled on the 128 source fingers and the 32 trim DACs. The state
+machine then waits 4 calibration clocks (CALCLK = CLK/32, 80 ns) and trims
+unit cells 0 to 30 in turn, 16 calibration clocks a cell: one park settle, 7
+decisions with SWAP low, one swap settle and 7 decisions with SWAP high. Each
+decision is the majority of three StrongARM firings on CMPCLK (CLK/4). The
+trim register loads c0 + c1 + 1, with an LSB of half a search step. The whole
+calibration takes 500 calibration clocks (40 us at 400 MHz). During
+calibration the decoder's input registers are held, so only the cell under
+test moves. The state machine's clock gate is open only from reset release to
+CAL_DONE.
 
-The trim DAC LSB is set by the bias block at 17.64 nA, so the 30 uA of the
-source fingers plus 128 LSB at mid code make exactly 1 mA / 31. Its range is
-255 LSB (4.5 uA, 14 % of I_u).
+The trim DAC of each cell takes its range from two source fingers on VBP, so
+the trim step tracks the unit current over process, supply and temperature.
+Its local NMOS mirror feeds seven unary elements of 32 LSB for bits 7 to 5
+and an eighth element that a divider of equal units splits into bits 4 to 0.
+Each element is steered by a pair of NMOS switches, to the cell's trim node
+(where it subtracts from the source's current) or to VDDA, so the cell current
+rises with the code. The source fingers carry the unit current plus the
+127 LSB that mid code sinks, and the reference cell's DAC is tied to mid code.
+The figures below are from the trim_dac bench on the bias block over five
+mismatch samples at each corner (signoff sim --samples 5, schematic).
 
-5. Results
+======================  ===================  ===================  ===================
+Figure                  ss_1v62_m40c         tt_1v80_27c          ff_1v98_85c
+======================  ===================  ===================  ===================
+LSB                     15.35 to 15.89 nA    15.95 to 16.46 nA    16.39 to 16.88 nA
+Range (255 LSB)         3.91 to 4.05 uA      4.07 to 4.20 uA      4.18 to 4.30 uA
+Worst DNL               0.14 to 0.29 LSB     0.11 to 0.23 LSB     0.09 to 0.19 LSB
+Worst INL               0.24 to 0.37 LSB     0.19 to 0.30 LSB     0.17 to 0.27 LSB
+======================  ===================  ===================  ===================
+
+The range is about 12.7 % of the unit current, or +-6.4 % about mid code,
+against a pre-trim spread that calib reports (section 6) and a comparator and
+sense resistor offset of about 0.64 % at 3 sigma.
+
+5. Bias input
+=============
+
+IBIAS flows into an NMOS diode of ten 1 uA units, so the pin sits one NMOS
+VGS above VSS. The source that feeds it must hold 10 uA between 0.6 V and
+0.9 V. The benches feed it from a PMOS mirror of kit transistors
+(benches/ibias_source.spice), so a pin outside that range would show as a
+wrong current. The pin voltages below are from cell_op (signoff sim
+--schematic).
+
+=============  ============
+Corner         IBIAS pin
+=============  ============
+ss_1v62_m40c   0.78 V
+tt_1v80_27c    0.73 V
+ff_1v98_85c    0.69 V
+=============  ============
+
+VBP comes from a replica of seven source fingers and a copy of M2 at 60 uA,
+whose diode closes through an lvt NMOS follower, so that the replica's sink
+sits 0.7 V above VBP. After a 200 ns ramp of the supplies and IBIAS, the unit
+current and a mid-code trim current are within 0.05 % of the unit current of
+their final values within 1.84 us at every corner (startup, section 6).
+
+6. Results
 ==========
 
 Every figure below is from the schematic with estimated wire loads, at the
@@ -150,7 +195,7 @@ Both were drawn by doc/plots.py from the runs' output files.
 .. image:: step.png
 .. image:: whole.png
 
-6. Limitations
+7. Limitations
 ==============
 
 The array is not drawn yet, so no figure is from an extracted layout. The

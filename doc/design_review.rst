@@ -130,12 +130,11 @@ the item stands in signoff/pending.
      - low
      - The search starts on a moving bias if IBIAS starts late.
      - RST_N released at least 2 us after supplies and IBIAS.
-     - calib ramps both over 200 ns and releases RST_N 2.0013 us later.
-       bias_ramp shows how the bias nodes come up.
-     - Open. The rule holds in the bench (tests/test_stimulus.py) and VBP
-       settles in 0.5 us, but VBT, the trim DAC bias, is still 0.8 V
-       from its final value after 8 us, so 2 us is not enough (see the
-       trim bias note).
+     - startup ramps the supplies and IBIAS over 200 ns with all 32 trim
+       DACs and reads the unit current and a mid-code trim current.
+     - Met. Both are within 0.05 % of the unit current of their final
+       values 1.60 us (tt), 1.84 us (ss) and 1.03 us (ff) after the ramp
+       (startup, signoff sim, this revision; locked row startup).
    * - C1
      - high
      - D registered on CLK_DAC, up to 0.55 ns after CLK, races data that
@@ -158,3 +157,203 @@ the item stands in signoff/pending.
        to 1.46 ns at tt and ff and at ss, -40 C, but in 1.78 ns at
        ss_1v62_m40c with 85 C (step, signoff sim, 2026-12-20; see the
        settling note).
+
+3. Reading of the first cut
+===========================
+
+The first cut's netlists, benches and CI figures were read against the
+specification after it converted at every corner. The findings D1 to D9 and
+their status at this revision are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - high
+     - VBT carried the gates of 32 x 255 trim units on 1.13 uA, a time
+       constant near 35 us, so every calibrated cell ended 0.54 to 1.81 %
+       off.
+     - Segmented NMOS trim DAC with a local mirror on two M1 fingers of
+       VBP in each cell, read by two reviews before it was built
+       (section 4). Start-up aids keep no node floating during the ramp
+       (startup_pumping note).
+     - startup at every corner; trim_dac over five samples; calib at every
+       corner.
+     - startup met (1.03 to 1.84 us against 2 us). calib: see signoff/pending
+       for the figures of the last CI run.
+   * - D2
+     - medium
+     - The loaded code c0 + c1 + 1 is never compared, so the trim DAC's DNL
+       enters the error, up to 1.08 LSB in the first cut.
+     - Seven unary elements and a binary divider of equal units, so every
+       ratio is a count of equal devices. Systematic DNL at most 0.012 LSB.
+     - trim_dac over five samples at each corner and 60 samples at tt.
+     - Met. Worst DNL 0.11 to 0.23 LSB (tt), 0.14 to 0.29 (ss), 0.09 to
+       0.19 (ff) over five samples each, and 0.08 to 0.32 LSB with a sigma
+       of 0.058 LSB over 60 samples at tt (trim_dac, signoff sim --samples,
+       this revision).
+   * - D3
+     - high
+     - The IBIAS pin sat 0.10 V above VSS at ss, -40 C, where no
+       transistor sink works, and the ideal bench source hid it.
+     - IBIAS flows into an NMOS diode. The benches feed it from a PMOS
+       mirror of kit transistors (benches/ibias_source.spice). The VBP
+       replica closes through a follower so that its sink stays saturated
+       (vbp_sink_triode note).
+     - cell_op prints the pin voltage.
+     - Met. The pin sits at 0.78 V (ss), 0.73 V (tt) and 0.69 V (ff)
+       (cell_op, signoff sim --schematic, this revision).
+   * - D4
+     - low
+     - M8 leaves saturation from 27 C up, so the parked common node
+       follows the sense level.
+     - Not applied. A lower sense level costs comparator signal and noise,
+       and a positive cascode gate costs M2 its margin at ss, -40 C.
+     - cell_op prints m8_park_margin.
+     - Open. -0.002 V (tt), +0.19 V (ss) and -0.17 V (ff) against +0.05 V.
+       The parked-current error it causes is -0.009 % (tt), -0.017 % (ss)
+       and -0.015 % (ff), inside the 0.02 % budget line (cell_op, this
+       revision). Listed in signoff/pending.
+   * - D5
+     - medium
+     - The wells of M3 to M8 on the common node were missing from the
+       loads.
+     - The array is drawn. Magic's extraction carries the n-well area
+       capacitance (120 aF/um2, about 11 fF a cell on a 90 um2 well), and
+       step, zout and calib simulate the extraction.
+     - step and zout at every corner on the extracted array.
+     - Met for the extraction. The sidewall of the well is not extracted
+       (about 0.1 fF/um of perimeter by the kit's junction figures, a few
+       fF a cell), which is noted in the datasheet.
+   * - D6
+     - low
+     - cell_op's parked-current error subtracted one bleed from the other.
+     - M2's own current is compared in the two states.
+     - cell_op.
+     - Fixed. -0.009 % (tt), -0.017 % (ss), -0.015 % (ff).
+   * - D7
+     - medium
+     - A calibration holds only at its own temperature.
+     - A run outside CI that calibrates at one temperature and reads the
+       currents at the other ends.
+     - Not built yet.
+     - Open, listed in signoff/pending (recalibration).
+   * - D8
+     - medium
+     - CI took 73 minutes, 20 minutes a calib sample.
+     - At most 10 minutes a calib sample at tt, at most 75 minutes of CI.
+     - The transient cost note and the calibration timing note.
+     - See the calibration timing note.
+   * - D9
+     - medium
+     - The spread before trim read 3 to 398 %, because drivers sat in their
+       power-up state during the base window.
+     - CLK edges at 0.9 us latch T low in every driver before the base
+       window, and calib prints base_shift_cells, which must be near zero.
+     - calib at every corner; tests/test_stimulus.py checks the latch edges.
+     - See signoff/pending for the last CI figures.
+
+4. Review of the changed trim scheme
+====================================
+
+The new trim scheme was read twice before it was built, each time by a
+reviewer who had no part in it and had only the specification and the
+changed plan. The first reading took an NMOS R-2R ladder (L1 to L6), the
+second the segmented DAC that replaced it (S1 to S5). Both worked their cases
+with the kit's models in their own scratch simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - high
+     - Ladder and VBP settle in 6 to 8.6 us, far beyond 2 us.
+     - Segmented DAC with no internal ladder nodes, a 60 uA replica on VBP
+       and start-up aids.
+     - startup at every corner.
+     - Met (1.03 to 1.84 us).
+   * - L2
+     - high
+     - The VBP sink is in triode at ss, 1.62 V, -40 C (VBP 0.10 V), so the
+       unit current is 18 % low.
+     - Replica closed through an lvt follower, sink on VBD.
+     - cell_op, startup.
+     - Met. The unit current at mid code is 32.10 uA (ss), 32.45 uA (tt)
+       and 32.75 uA (ff) (cell_op, this revision).
+   * - L3
+     - high
+     - The ladder's DNL at the 127 to 128 carry is +4 to +6.9 LSB with no
+       mismatch.
+     - Segmented DAC (trim_ladder_dnl note).
+     - trim_dac.
+     - Met (D2).
+   * - L4
+     - medium
+     - DNL at the carry is twice the MSB error, so the unit area was half
+       what 0.5 LSB needs.
+     - Sized from Monte Carlo runs of 40 to 60 samples.
+     - trim_dac over 60 samples at tt.
+     - Met (D2).
+   * - L5
+     - high
+     - lvt steering switches leak 171 nA when off at ff, 85 C.
+     - NMOS steering pairs on VDDA levels (trim_switch_leak note).
+     - trim_dac at every corner.
+     - Met. Systematic DNL at most 0.012 LSB at every corner.
+   * - L6
+     - medium
+     - Each code change swings the leg terminals and kicks VG.
+     - The conducting NMOS switch is a cascode, so the element drains do
+       not move with the code.
+     - calib.
+     - Covered by calib.
+   * - S1
+     - high
+     - The planned lvt PMOS switches leak 9 LSB at ff, 85 C, and 2.9 uA
+       when VDDD is 0.36 V below VDDA.
+     - As L5.
+     - trim_dac at every corner.
+     - Met.
+   * - S2
+     - high
+     - The VBP sink is in triode at ss, 1.62 V, -40 C.
+     - As L2.
+     - cell_op.
+     - Met.
+   * - S3
+     - high
+     - Start-up reaches 2.63 to 2.75 us.
+     - Replica at 60 uA, MT of two fingers (17.1 uA into MD), start-up
+       pull-up of VG, capacitors on the divider nodes.
+     - startup at every corner.
+     - Met (1.03 to 1.84 us).
+   * - S4
+     - medium
+     - Divider units of W 0.5 um, L 20 um give 0.50 to 0.59 LSB at 3 sigma
+       at the binary carries.
+     - Units of W 1 um, L 20 um, and unary switches of W 3.2 um for equal
+       density.
+     - trim_dac over 60 samples at tt.
+     - Met. The worst DNL of 60 DACs is 0.32 LSB (D2).
+   * - S5
+     - low
+     - MD's ratio left the range at 3.93 to 4.05 uA and mid code 3 to 6 LSB
+       off centre.
+     - MD resized by simulation.
+     - trim_dac.
+     - Met. Range 4.07 to 4.20 uA (tt), 3.91 to 4.05 uA (ss), 4.18 to
+       4.30 uA (ff) over five samples.

@@ -167,11 +167,13 @@ def startup_deck():
               "meas tran t_trim when trim_error=tolerance cross=last from=0 to=3.9u",
               "let settle_us = (max(t_unit, t_trim) - 200n) * 1e6",
               "let unit_ua = unit_final * 1e6", "let trim_ua = trim_final * 1e6",
-              "* Step response of VBP: overshoot against the new final value",
-              "meas tran vbp_before find v(VBP) at=3.99u", "meas tran vbp_after find v(VBP) at=6u",
-              "meas tran vbp_peak max v(VBP) from=4u to=6u",
-              "let vbp_overshoot_pct = 100 * (vbp_peak - vbp_after) / (vbp_after - vbp_before)",
-              "print settle_us unit_ua trim_ua vbp_overshoot_pct",
+              "* Step response of VBP: the loop restores VBP, so the ringing shows as an",
+              "* undershoot below the final value after the first peak",
+              "meas tran vbp_after find v(VBP) at=6u", "meas tran vbp_peak max v(VBP) from=4u to=4.3u",
+              "meas tran vbp_low min v(VBP) from=4.3u to=6u",
+              "let vbp_kick_mv = 1000 * (vbp_peak - vbp_after)",
+              "let vbp_ring_pct = 100 * (vbp_after - vbp_low) / (vbp_peak - vbp_after)",
+              "print settle_us unit_ua trim_ua vbp_kick_mv vbp_ring_pct",
               "* Without quit, batch mode runs the analysis a second time", "quit", ".endc", ".end"]
     return lines
 

@@ -29,6 +29,9 @@ xn Y A VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 * runs at four times the range (17.1 uA into MD) so that VG settles in well
 * under a microsecond after the bias.
 xmt VG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.43 l=2.5 m=2 mult=2 ad=0.995 as=0.995 pd=7.44 ps=7.44
+* Start-up pull-up of VG while VBP still sits near VDDA. It is off once the
+* bias has settled, because VBP then lies below VG at every corner.
+xsu VDDA VBP VG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=28.6 l=20 ad=8.29 as=8.29 pd=57.78 ps=57.78
 
 * ------------------------------------------------------------------------------
@@ -88,6 +91,17 @@ xd1b VDDA S1N  X1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=2  ad=0.36 as=0.36 
 xs0b OUT  S0NB X0 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=1  ad=0.36 as=0.36 pd=3.08 ps=3.08
 xd0b VDDA S0N  X0 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=1  ad=0.36 as=0.36 pd=3.08 ps=3.08
 * Termination, always dumped through the same cascode
+* Node capacitors on DF and the X nodes
+* Without them the model's channel charge lifts these nodes above VDDA during
+* the supply ramp while the elements are still off, and the feed element's
+* 516 nA then takes microseconds to pull them back.
+xcf VSS DF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcx4 VSS X4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcx3 VSS X3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcx2 VSS X2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcx1 VSS X1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcx0 VSS X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcxt VSS XT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdt  VDDA VDDA XT VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=1  ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * ------------------------------------------------------------------------------

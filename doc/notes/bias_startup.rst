@@ -23,8 +23,9 @@ IBIAS pin had no path.
 ======
 
 The copy into the NMOS mirror has no cascode. It now conducts as soon as the
-pin pulls VBP down, and VBC follows. The copy runs about 1.5 % high for want of
-the cascode, which moves the trim LSB by the same share and the unit current
-by about 0.1 %. The bench bias_ramp (the bias, five cells and five trim DACs
-under a 200 ns ramp) now has VBP at its final 0.350 V at 0.5 us (signoff sim
-at tt_1v80_27c, 2026-12-20).
+pin pulls VBP down, and VBC follows. That bench, bias_ramp, showed VBP at its final
+0.350 V at 0.5 us (signoff sim at tt_1v80_27c, 2026-12-20).
+
+The bias has since been redrawn around an NMOS input diode, and VBC now hangs
+on the input mirror alone, so it comes up with IBIAS whatever VBP does. The
+startup bench replaces bias_ramp.

@@ -27,9 +27,10 @@ release of RST_N is far too short.
 3. Fix
 ======
 
-Not applied yet. The trim bias needs a driver whose speed does not scale with
-the LSB current, such as a buffered VBT, a start-up pull-down with a
-settled-bias detector, or a trim DAC built from fewer and faster units (a
-current divider from a larger branch). The choice also bears on the DAC's
-mismatch, where five samples at tt already reached 1.08 LSB of DNL. The
-calibration rows stay open until then.
+The shared VBT node is gone. Each trim DAC takes its own current from two M1
+fingers on VBP into a local NMOS diode, whose gate carries only that DAC's
+eight elements (about 13 pF) at 17.1 uA, and the units are segmented so that
+each is larger and fewer (trim_ladder_dnl note). VBP itself is held by the
+replica loop of the bias (vbp_sink_triode note). The startup bench reads the
+unit current and a mid-code trim current after a supply and IBIAS ramp with
+all 32 DACs, and the startup_pumping note gives its figures.
