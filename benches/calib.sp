@@ -13,9 +13,10 @@ calib: reference and four unit cells calibrated on transistors
 .include ../build/logic/cal_fsm_n4_bench.spice
 .include ../build/stimulus/calib.spice
 
-* The comparator resolves 0.16 mV on 0.32 V, so the default tolerances are too
-* loose here. KLU roughly halves the time a point of this netlist costs.
-.option reltol=1e-4 vntol=1e-7 abstol=1e-12 klu
+* The comparator resolves 0.16 mV on 0.32 V (16 nA on the sense resistors).
+* reltol holds those nodes to 32 uV, and vntol and abstol sit 160 times below
+* the step. KLU roughly halves the time a point of this netlist costs.
+.option reltol=1e-4 vntol=1e-6 abstol=1e-10 klu
 
 vvss VSS 0 0
 
@@ -124,6 +125,10 @@ rrn REFN VSS 25
 .meas tran trim_error_pct param='100*max(max(abs(error0_post),abs(error1_post)),max(abs(error2_post),abs(error3_post)))'
 
 .control
+* ngspice cuts trtol from 7 to 1 for the whole netlist once it holds an XSPICE
+* device. The bridges and d_cosim store no charge, so the analog part keeps
+* the default truncation control, which saves about a third of the points.
+set xtrtol=7
 save i(vmp) i(vmr) v(RST_N) v(CAL_DONE)
 run
 * Without quit, batch mode runs the analysis a second time

@@ -42,7 +42,7 @@ PRE_START       = 1.2e-6
 POST_START      = 7.9e-6
 CALIB_CELLS     = 4
 STATE_LATCH     = 0.9e-6       # every driver takes T low before the base window
-BURST_EDGES     = (-2, -1, 0, 1)   # rising edges of CLK around a readout latch
+BURST_EDGES     = (-1, 0)      # rising edges of CLK around a readout latch
 
 DATA_NETS = ["D4", "D3", "D2", "D1", "D0"]
 
@@ -282,7 +282,7 @@ def calib_windows():
 def calib():
     t0 = CALIB_T0
     windows = calib_windows()
-    t_stop = windows[-1]["to"] + PERIOD
+    t_stop = windows[-1]["to"]
 
     def edge_of(time):
         index = (time - t0) / PERIOD
@@ -303,9 +303,11 @@ def calib():
     cards.append(bias_pin(RAMP))
     # The FSM takes its 400 MHz clock as a digital source in the deck. The
     # analog clock pin only needs edges where the drivers latch a readout code,
-    # and a free-running one would cost most of the run time.
+    # and a free-running one would cost most of the run time. Each latch edge
+    # gets one pulse ahead of it for the launch of T off a falling edge. The
+    # run ends with the last window, which needs no closing latch.
     latches = sorted({edge_of(window["latch"]) for window in windows}
-                     | {edge_of(window["latch"] + WINDOW) for window in windows}
+                     | {edge_of(window["latch"] + WINDOW) for window in windows[:-1]}
                      | {edge_of(STATE_LATCH)})
     bursts = [latch + offset for latch in latches for offset in BURST_EDGES]
     cards += ["", "* clock bursts around the readout latch edges and the state latch"]
@@ -321,8 +323,9 @@ def calib():
         for window in windows:
             if window["net"] == f"T{cell}":
                 changes.append((launch_time(t0, edge_of(window["latch"])), 1))
-                changes.append(
-                    (launch_time(t0, edge_of(window["latch"] + WINDOW)), 0))
+                if window is not windows[-1]:
+                    changes.append(
+                        (launch_time(t0, edge_of(window["latch"] + WINDOW)), 0))
         cards.append(driven_pin(f"T{cell}", logic_points(0, changes),
                                 DATA_OHMS))
 

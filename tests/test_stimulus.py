@@ -314,3 +314,25 @@ def test_calib_drivers_latch_low_before_the_base_window(calib):
     for cell in range(stimulus.CALIB_CELLS):
         points, _ = pin_wave(calib.text, f"T{cell}")
         assert all(level_at(points, t) == "0" for t in early)
+
+
+def test_calib_bursts_are_one_pulse_ahead_of_each_latch(calib):
+    meta = calib.meta
+    clock, _ = pin_wave(calib.text, "CLK")
+    rises = np.array([t for t, level, _ in crossings(clock) if level == "{vdd}"])
+    latches = rises[1::2]
+    assert np.allclose(latches - rises[0::2], PERIOD, atol=TOLERANCE)
+    assert np.all(np.diff(latches) > 10 * PERIOD)
+    expected = {meta["state_latch"]} | {w["latch"] for w in meta["windows"]}
+    expected |= {w["latch"] + 150e-9 for w in meta["windows"][:-1]}
+    expected = sorted({round(t * 1e12) for t in expected})
+    assert np.allclose(latches * 1e12, expected, atol=0.01)
+
+
+def test_calib_ends_with_the_last_window(calib):
+    meta = calib.meta
+    last = meta["windows"][-1]
+    assert meta["t_stop"] == pytest.approx(last["to"])
+    assert params(calib.text)["t_stop"] == pytest.approx(last["to"])
+    points, _ = pin_wave(calib.text, last["net"])
+    assert level_at(points, last["to"]) == "{vdd}"
