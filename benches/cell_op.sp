@@ -16,9 +16,9 @@ xsource VDDA IBREF IBIAS ibias_source
 xbias VDDA VSS IBIAS VBP VBC VBA bias
 
 * Trim DACs at mid code
-xtrim1 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR1 trim_dac
-xtrim2 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR2 trim_dac
-xtrim3 VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TR3 trim_dac
+xtrim1 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TR1 trim_dac
+xtrim2 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TR2 trim_dac
+xtrim3 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TR3 trim_dac
 
 * Driver levels: GP low on, GN at the driver's high level, GC high
 egate GHI VSS VDDD VSS 0.72

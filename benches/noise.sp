@@ -36,11 +36,11 @@ rgl PARKLO VSS 1k
 xcell VDDA VSS VBP VBC TRA PARKHI PARKHI PARKLO OUTPA OUTNA CALA unit_cell
 xref  VDDA VSS VBP VBC TRB PARKHI PARKHI PARKLO OUTPB OUTNB CALB unit_cell
 
-* Unit code 128 from the logic, reference tied to 128 as in the core
-rch VDDD CODEHI 1k
+* Steering lines of code 128 through 1 kohm, reference tied as in the core
+rch VDDA CODEHI 1k
 rcl CODELO VSS 1k
-xtrima VDDA VSS VBP CODEHI CODELO CODELO CODELO CODELO CODELO CODELO CODELO TRA trim_dac
-xtrimb VDDA VSS VBP VDDD VSS VSS VSS VSS VSS VSS VSS TRB trim_dac
+xtrima VDDA VSS VBP CODEHI CODELO CODEHI CODELO CODEHI CODELO CODEHI CODELO CODELO CODEHI CODELO CODEHI CODELO CODEHI CODELO CODEHI CODELO CODEHI CODELO CODEHI CODELO CODEHI CODELO CODEHI TRA trim_dac
+xtrimb VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TRB trim_dac
 
 * Output loads, 25 ohm and 2 pF a side
 rlpa OUTPA VSS 25

@@ -6,6 +6,7 @@ trim_dac: codes, DNL and compliance of one trim DAC on the bias block
 .include ibias_source.spice
 .include ../spice/bias.spice
 .include ../spice/trim_dac.spice
+.include ../spice/trim_decoder.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and the load of the array on VBP
@@ -44,7 +45,9 @@ rb0 S0 B0 1k
 * ------------------------------------------------------------------------------
 vtrim TRIM 0 {vdd-0.44}
 
-xdut VDDA VSS VBP B7 B6 B5 B4 B3 B2 B1 B0 TRIM trim_dac
+xdecoder VDDA VSS B7 B6 B5 B4 B3 B2 B1 B0
++ U0 U0N U1 U1N U2 U2N U3 U3N U4 U4N U5 U5N U6 U6N L4 L4N L3 L3N L2 L2N L1 L1N L0 L0N trim_decoder
+xdut VDDA VSS VBP U0 U0N U1 U1N U2 U2N U3 U3N U4 U4N U5 U5N U6 U6N L4 L4N L3 L3N L2 L2N L1 L1N L0 L0N TRIM trim_dac
 
 .control
 set noaskquit

@@ -13,7 +13,14 @@ UNITS = 31
 CELLS = UNITS + 1
 REFERENCE = UNITS
 BANNER = "* " + "=" * 78
-MID_CODE = "VDDD VSS VSS VSS VSS VSS VSS VSS"
+# Steering lines of code 128: elements 0 to 3 dumped, 4 to 6 and every binary
+# bit sinking
+MID_LINES = " ".join(["VDDA VSS"] * 4 + ["VSS VDDA"] * 3 + ["VSS VDDA"] * 5)
+
+
+def line_nets(k):
+    return " ".join(f"U{unit}_{k} U{unit}N_{k}" for unit in range(7)) + " " + \
+        " ".join(f"L{bit}_{k} L{bit}N_{k}" for bit in reversed(range(5)))
 
 
 def banner(name, text):
@@ -30,7 +37,7 @@ def array_instance(gp="GP", gn="GN", gc="GC", tail="IOUTP IOUTN REFP REFN CALA C
 
 
 def trims_at_mid():
-    return [f"xtrim{k} VDDA VSS VBP {MID_CODE} TR{k} trim_dac" for k in range(CELLS)]
+    return [f"xtrim{k} VDDA VSS VBP {MID_LINES} TR{k} trim_dac" for k in range(CELLS)]
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +63,7 @@ def caldac_core():
     lines += [".include bias.spice", ".include unit_cell.spice", ".include cell_array.spice", ".include trim_dac.spice",
               ".include driver.spice", ".include clock_tree.spice", ".include sense.spice", ".include preamp.spice",
               ".include strongarm.spice", ".include ../build/logic/thermo_decoder.spice",
-              ".include ../build/logic/cal_fsm_n31.spice", "",
+              ".include trim_decoder.spice", ".include ../build/logic/cal_fsm_n31.spice", "",
               ".subckt caldac_core VDDA VDDD VSS IBIAS CLK D4 D3 D2 D1 D0 RST_N CAL_DONE IOUTP IOUTN", "",
               "* Bias and clock", "xbias VDDA VSS IBIAS VBP VBC VBA bias",
               "xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CKR clock_tree", "",
@@ -68,10 +75,11 @@ def caldac_core():
               "* Drivers, eight a clock leaf; the reference always steers to REFP"]
     lines += [f"xdriver{k} VDDD VSS CK{k // 8} T{k} PARK{k} GP{k} GN{k} GC{k} driver" for k in range(UNITS)]
     lines += [f"xdriver{REFERENCE} VDDD VSS CK3 VDDD PARK{REFERENCE} GP{REFERENCE} GN{REFERENCE} GC{REFERENCE} driver", "",
-              "* Trim DACs; the reference sits at mid code"]
-    lines += [f"xtrim{k} VDDA VSS VBP " + " ".join(f"TRIM{k}_{bit}" for bit in reversed(range(8))) + f" TR{k} trim_dac"
-              for k in range(UNITS)]
-    lines += [f"xtrim{REFERENCE} VDDA VSS VBP {MID_CODE} TR{REFERENCE} trim_dac", "", "* Array"]
+              "* Trim decoders and DACs; the reference sits at mid code"]
+    for k in range(UNITS):
+        lines += [f"xdecode{k} VDDA VSS " + " ".join(f"TRIM{k}_{bit}" for bit in reversed(range(8))) + f" {line_nets(k)} trim_decoder",
+                  f"xtrim{k} VDDA VSS VBP {line_nets(k)} TR{k} trim_dac"]
+    lines += [f"xtrim{REFERENCE} VDDA VSS VBP {MID_LINES} TR{REFERENCE} trim_dac", "", "* Array"]
     lines += array_instance(tail="IOUTP IOUTN VSS VSS CALA CALB")
     lines += ["", "* Comparator", "xsense VDDA VDDD VSS CALA CALB SWAP SA SB sense",
               "xpreamp VDDA VSS VBA SA SB PA PB preamp", "xlatch VDDA VSS CMPCLK PA PB CMP strongarm", "",
@@ -145,7 +153,7 @@ def startup_deck():
               "xbias VDDA VSS IBIAS VBP VBC VBA bias", "",
               "* Trim DACs at mid code, the reference's through an ammeter"]
     lines += [line for line in trims_at_mid() if not line.startswith(f"xtrim{REFERENCE} ")]
-    lines += [f"xtrim{REFERENCE} VDDA VSS VBP {MID_CODE} TRM trim_dac", f"vmtrim TR{REFERENCE} TRM 0", "",
+    lines += [f"xtrim{REFERENCE} VDDA VSS VBP {MID_LINES} TRM trim_dac", f"vmtrim TR{REFERENCE} TRM 0", "",
               "* Units steered to IOUTP, the reference to REFP",
               "rgp GPON VSS 1k", "rgn GNOFF VDDD 1k", "rgc GCOFF VDDD 1k"]
     lines += ["xarray VDDA VSS VBP VBC", f"+ {nets('TR')}", "+ " + " ".join(["GPON"] * CELLS),
