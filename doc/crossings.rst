@@ -38,6 +38,11 @@ corner whose transistors they share.
 
 Every run is signoff sim with one thread and one ngspice process, at most two
 runs at a time, and each run has its own folder build/signoff/cross_BENCH_CROSSING.
+The runs predate two later changes of the trim DAC at revision 5637c04: its
+decoder became a block of its own, which changes no figure, and the
+capacitors on its divider's X nodes were removed, which moves the start-up
+time at ss_1v62_m40c from 1.84 to 1.90 us (startup, signoff sim at that
+revision).
 cell_op is run on the schematic (--schematic), because it reads device
 operating points. zout, startup and step simulate the Magic extraction of
 the drawn array (build/layout/cell_array.gds from make all), and every other

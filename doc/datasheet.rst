@@ -138,9 +138,10 @@ their final values within 1.84 us at every corner (startup, section 6).
 6. Results
 ==========
 
-Every figure below is from the schematic with estimated wire loads, at the
-corner named, and names the run that made it. The signoff run in CI renews
-the corner figures of every row on each landing.
+The cell array is drawn, so the zout, step, startup and calib benches simulate
+its capacitance extraction, and every other block is the schematic with
+estimated wire loads. The figures below come from the CI run of a clean clone
+of revision 5637c04 unless the run column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -152,53 +153,71 @@ the corner figures of every row on each landing.
      - Corners
      - Run
    * - Settled output error, 100-sample stream, whole DAC
-     - 0.015 LSB
+     - 0.094 LSB (ss), 0.109 LSB (tt), 0.274 LSB (ff)
      - 0.5 LSB
-     - tt_1v80_27c
-     - whole, signoff sim, revision 3ff18d0
+     - all three
+     - whole
    * - Power at 400 MS/s (the FSM in d_cosim draws none)
-     - 3.68 mW
+     - 5.48 mW (tt; 4.63 mW at ss, 6.49 mW at ff)
      - 8 mW
      - tt_1v80_27c
-     - whole, as above
-   * - Unit-cell output impedance at 20 MHz
-     - 414 kohm (ff), 620 kohm (tt), 739 kohm (ss)
+     - whole
+   * - Unit-cell output impedance at 20 MHz, 31 times the impedance at
+       IOUTP with every unit steered there, so that every capacitance a cell
+       and its wiring hang on the output counts
+     - 388 kohm (ff), 608 kohm (tt), 749 kohm (ss); 10.6 to 20.5 fF a cell
      - 200 kohm min
      - all three
-     - zout, CI run of revision 3ff18d0
+     - zout, extracted array
    * - Full-scale step settled to 0.5 LSB
-     - 1.23 to 1.46 ns, 1.78 ns at ss with 85 C
+     - 1.23 to 1.49 ns; 1.54 ns (tt) and 1.78 ns (ff) at 85 C, missed
      - 1.5 ns
      - all three, -40 and 85 C
-     - step, CI run of revision 3ff18d0
+     - step, extracted array
+   * - Unit current and mid-code trim current settled after a 200 ns ramp
+     - 1.36 us (ff), 1.69 us (tt), 1.90 us (ss)
+     - 2 us
+     - all three
+     - startup, extracted array
    * - Calibration clocks, reference and four units
      - 68.06
      - 160
      - all three, five samples each
-     - calib, CI run of revision 3ff18d0
+     - calib, extracted array
    * - Calibrated unit error against the reference
-     - 0.54 to 1.81 %, missed because the trim bias is still settling
+     - 0.12 to 0.21 % (tt), 0.05 to 0.13 % (ss), 0.59 to 0.96 % (ff),
+       missed at ff
      - 0.25 %
      - all three, five samples each
-     - calib, CI run of revision 3ff18d0
+     - calib, extracted array
+   * - Unit error before trim
+     - 0.39 to 1.64 %
+     - reported
+     - all three, five samples each
+     - calib, extracted array
    * - Decision noise, 3 sigma after majority and passes
      - 0.085 % (tt), 0.121 % (ff)
      - 0.10 % budget
      - tt, ff
-     - noise, signoff sim at revision 3ab26c9, estimate from .noise
+     - noise, signoff sim at revision 3ab26c9, first-cut bias, estimate
+       from .noise
 
-The two plots below show the full-scale step at tt_1v80_27c with 85 C, from a
-signoff sim run made before the last bias change (1.40 ns, as in CI), and the
-whole DAC on its 100-sample stream at tt_1v80_27c, from the whole run above.
-Both were drawn by doc/plots.py from the runs' output files.
+The two plots below are from the first cut (revision 3ab26c9 and earlier) and
+have not been redrawn for this revision: the full-scale step at tt_1v80_27c
+with 85 C and the whole DAC on its 100-sample stream. The layout of the array
+is drawn by doc/layout_png.py.
 
 .. image:: step.png
 .. image:: whole.png
+.. image:: cell_array.png
 
 7. Limitations
 ==============
 
-The array is not drawn yet, so no figure is from an extracted layout. The
-real-number model, the model agreement bench, the logic bench and the stock
-flow are not built. The open items are listed in signoff/pending, which CI
-prints.
+The drivers, trim DACs and comparator stay schematic with estimated wire
+loads. Magic's extraction carries the n-well area capacitance of the common
+node but not its sidewall. A calibration holds at its own temperature, and the
+run that gives the temperature change after which it must be repeated is not
+built yet. The real-number model, the model agreement bench, the logic bench
+and the stock flow are not built. The open items are listed in
+signoff/pending, which CI prints.

@@ -115,17 +115,18 @@ the item stands in signoff/pending.
      - NMOS pull-up output stage, high level VDDD less one threshold,
        crossing low.
      - step prints the driver delays, the gate high level and the crossing.
-     - The gate high level is 0.92 V at ss, -40 C and 1.45 V at ff, 85 C.
-       The crossing is 0.09 V at tt, -40 C but 0.30 V to 0.45 V at hot
-       corners, where it is not low enough (step, signoff sim,
-       2026-12-20; see the settling note).
+     - The driver's high level now settles at 0.83 V (ss, -40 C) to
+       1.27 V (ff, 85 C), and the off-going switch turns off before the
+       other turns on (step, runs settle_CORNER_a2; see the settling note).
+       Settling itself is case C2.
    * - R10
      - medium
      - A free-running 400 MHz clock makes calib 57,000 to 72,000 points.
      - Time one run first, end at the readout, idle cells as bare cells.
      - The timed calib run, recorded in the calibration timing note.
-     - See the calibration timing note. The FSM image runs its own clock
-       and the analog sample clock runs only around the readout latches.
+     - Open. A sample takes about 32 minutes at tt on a loaded machine,
+       against 10 minutes (calibration timing note), listed in
+       signoff/pending.
    * - R11
      - low
      - The search starts on a moving bias if IBIAS starts late.
@@ -153,21 +154,12 @@ the item stands in signoff/pending.
      - A 3 uA bleed keeps each output cascode conducting, and the cascode
        bias is decoupled with 1.7 pF.
      - step at every corner and both temperature ends.
-     - Open. With the bleed and the decoupling the step settles in 1.23
-       to 1.46 ns at tt and ff and at ss, -40 C, but in 1.78 ns at
-       ss_1v62_m40c with 85 C (step, signoff sim, 2026-12-20; see the
-       settling note).
-
-3. Reading of the first cut
-===========================
-
-The first cut's netlists, benches and CI figures were read against the
-specification after it converted at every corner. The findings D1 to D9 and
-their status at this revision are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 7 30 26 22 20
+     - Open. The driver now turns the off-going switch first, its NMOS
+       follower carries a 7 uA load so the gate high level no longer creeps,
+       and the clock tree is two kit inverter stages. On the extracted array
+       the step settles in 1.23 to 1.49 ns at -40 C and at ss, 85 C, but in
+       1.55 ns (tt) and 1.78 ns (ff) at 85 C (step, signoff sim, runs
+       settle_CORNER_a2; see the settling note). Listed in signoff/pending.
 
    * - Id
      - Severity
@@ -186,8 +178,10 @@ their status at this revision are listed below.
        (startup_pumping note).
      - startup at every corner; trim_dac over five samples; calib at every
        corner.
-     - startup met (1.03 to 1.84 us against 2 us). calib: see signoff/pending
-       for the figures of the last CI run.
+     - startup met (1.03 to 1.90 us against 2 us). calib at tt_1v80_27c:
+       trim_error_pct 0.162 and 0.194 % in two samples, 68.06 clocks
+       (calib, signoff sim --samples 2, run calib_WORK). CI renews both at
+       every corner.
    * - D2
      - medium
      - The loaded code c0 + c1 + 1 is never compared, so the trim DAC's DNL
@@ -229,9 +223,8 @@ their status at this revision are listed below.
        capacitance (120 aF/um2, about 11 fF a cell on a 90 um2 well), and
        step, zout and calib simulate the extraction.
      - step and zout at every corner on the extracted array.
-     - Met for the extraction. The sidewall of the well is not extracted
-       (about 0.1 fF/um of perimeter by the kit's junction figures, a few
-       fF a cell), which is noted in the datasheet.
+     - Met for the area term. The sidewall of the well is not extracted and
+       its size has not been worked out yet (listed in signoff/pending).
    * - D6
      - low
      - cell_op's parked-current error subtracted one bleed from the other.
@@ -250,7 +243,11 @@ their status at this revision are listed below.
      - CI took 73 minutes, 20 minutes a calib sample.
      - At most 10 minutes a calib sample at tt, at most 75 minutes of CI.
      - The transient cost note and the calibration timing note.
-     - See the calibration timing note.
+     - Open. One sample took 32.4 minutes at tt_1v80_27c on a machine
+       loaded 7 to 13 deep (calibration timing note). The restored
+       truncation control saved a third of the points. The 1 ns d_cosim
+       output delay sets a floor of one point a nanosecond. Listed in
+       signoff/pending.
    * - D9
      - medium
      - The spread before trim read 3 to 398 %, because drivers sat in their
@@ -258,20 +255,9 @@ their status at this revision are listed below.
      - CLK edges at 0.9 us latch T low in every driver before the base
        window, and calib prints base_shift_cells, which must be near zero.
      - calib at every corner; tests/test_stimulus.py checks the latch edges.
-     - See signoff/pending for the last CI figures.
-
-4. Review of the changed trim scheme
-====================================
-
-The new trim scheme was read twice before it was built, each time by a
-reviewer who had no part in it and had only the specification and the
-changed plan. The first reading took an NMOS R-2R ladder (L1 to L6), the
-second the segmented DAC that replaced it (S1 to S5). Both worked their cases
-with the kit's models in their own scratch simulations.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 7 30 26 22 20
+     - Met at tt_1v80_27c: base_shift_cells 5.6e-5 and 5.9e-5, spread
+       0.997 % and 0.279 % in two samples (calib, signoff sim --samples 2,
+       run calib_WORK). CI renews the figure at every corner.
 
    * - Id
      - Severity

@@ -35,3 +35,35 @@ the settling instants are read from interpolated waveforms, and the
 measurement refuses a waveform whose points are too sparse near a sampling
 instant (0.25 ns) or a crossing (0.1 ns). The step bench now runs in about 4
 minutes and the whole bench in about 25 minutes on one core.
+
+4. Memory
+=========
+
+Each instance of a kit transistor carries its own copy of the binned model
+cards, about 0.7 MB of ngspice memory, so a deck's memory follows its
+transistor count. The first segmented trim DAC held its decoder, about
+130 transistors a DAC, and the step bench with 32 DACs took 4.8 GB a run and
+a whole-DAC run 5.1 GB, enough for the kernel to stop runs when several met on
+the 23 GB machine. The decoder is now a block of its own (trim_decoder) that
+only caldac_core and calib instantiate, and benches with a fixed trim code tie
+the DAC's steering lines. A step run then takes 2.9 GB and a calib sample
+1.1 GB.
+
+5. Run times at this revision
+=============================
+
+The run times below are for one run on one core. The CI run of a clean clone
+of revision 5637c04 took 96 minutes on eight cores, against its 75-minute aim.
+The other figures come from signoff sim runs while the machine carried other
+work, so they are upper bounds.
+
+=============  =====================  ==========================================
+Bench          Time a run             Run
+=============  =====================  ==========================================
+calib          24 min, 1.1 GB         calib, every corner, CI run of 5637c04
+step           6 to 10 min            step, every corner, runs settle_CORNER_a2
+startup        4 min                  startup, every corner
+whole          about 45 min, 4.9 GB   whole, every corner, CI run of 5637c04
+zout           0.5 min                zout, every corner
+trim_dac       0.3 min                trim_dac, every corner
+=============  =====================  ==========================================

@@ -14,8 +14,8 @@ with the comparator inputs swapped so that its offset cancels.
 ```
  D[4:0] ──► input registers ──► thermometer decoder ──T[30:0]──► 32 latched drivers
  CLK ─────► clock tree (no gate) ──CLK_DAC──► input registers, drivers   │ GP GN GC
- IBIAS ───► bias ──► VBP VBC VBT VBA                                     ▼
-                      │             32 trim DACs ──► cell array (31 units + reference) ──► IOUTP IOUTN
+ IBIAS ───► bias ──► VBP VBC VBA                                         ▼
+                      │   32 trim decoders and DACs ──► cell array (31 units + reference) ──► IOUTP IOUTN
                       │                                   │ CALA   │ CALB
                       ▼                                   ▼        ▼
                   preamp ◄── sense (R1 R2, swap) ◄────────┴────────┘
@@ -27,29 +27,32 @@ with the comparator inputs swapped so that its offset cancels.
 
 ## 2. Results
 
-The table below holds the main figures, all from the schematic with estimated
-wire loads (no block is drawn yet). Each names the bench and the run that made
-it, on 2026-12-20: a `signoff sim` run at a named revision, or the CI run of a
-clean clone of revision 3ff18d0. The clock tree delay is from a `signoff sim`
-run made before the last change to the bias block (a cascode removed from its
-internal copy), which does not touch the clock path.
+The table below holds the main figures. The cell array is drawn, so zout,
+step, startup and calib simulate its capacitance extraction, and every other
+block is the schematic with estimated wire loads. Unless a row says otherwise,
+the figures come from the CI run of a clean clone of revision 5637c04
+(2026-12-21).
 
-| Figure | Value | Limit | Corners | Run |
+| Figure | Value | Limit | Corners | Source |
 |---|---|---|---|---|
-| Settled output error, 100-sample stream, whole DAC | 0.015 LSB | 0.5 LSB | tt_1v80_27c | whole, `signoff sim`, revision 3ff18d0 |
-| Power at 400 MS/s (the FSM in d_cosim draws none) | 3.68 mW | 8 mW | tt_1v80_27c | whole, as above |
-| Unit-cell output impedance at 20 MHz | 414 kohm (ff), 620 kohm (tt), 739 kohm (ss) | 200 kohm min | all three | zout, CI run of revision 3ff18d0 |
-| Full-scale step settled to 0.5 LSB | 1.23 to 1.46 ns; 1.78 ns at ss with 85 C | 1.5 ns | all three, -40 and 85 C | step, CI run of revision 3ff18d0 |
-| Unit current, output state | 32.28 uA (tt), 32.19 uA (ss), 32.32 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic` |
-| Calibration clocks, reference and four units | 68.06 | 160 | all three, five mismatch samples each | calib, CI run of revision 3ff18d0 |
-| Calibrated unit error against the reference | 0.54 to 1.81 %, missed: the trim bias is still settling during calibration (doc/notes/trim_bias_settling.rst) | 0.25 % | all three, five mismatch samples each | calib, CI run of revision 3ff18d0 |
-| Comparator decision noise, 3 sigma after majority and passes | 0.085 % (tt), 0.121 % (ff) | 0.10 % budget | tt, ff | noise, `signoff sim`, revision 3ab26c9, estimate from .noise |
-| Clock tree delay, CLK to driver clock | 0.23 ns (ff) to 0.45 ns (ss, -40 C) | 0.55 ns budget | all three | step, `signoff sim` before the last bias change |
+| Settled output error, 100-sample stream, whole DAC | 0.094 LSB (ss), 0.109 LSB (tt), 0.274 LSB (ff) | 0.5 LSB | all three | whole, schematic with extracted array |
+| Power at 400 MS/s (the FSM in d_cosim draws none) | 5.48 mW (tt; 4.63 mW at ss, 6.49 mW at ff) | 8 mW | tt_1v80_27c | whole |
+| Unit-cell output impedance at 20 MHz | 388 kohm (ff), 608 kohm (tt), 749 kohm (ss) | 200 kohm min | all three | zout, extracted array |
+| Full-scale step settled to 0.5 LSB | 1.23 to 1.49 ns; 1.54 ns at tt and 85 C and 1.78 ns at ff and 85 C, missed | 1.5 ns | all three, -40 and 85 C | step, extracted array |
+| Bias and trim start-up after a 200 ns supply ramp | 1.36 us (ff), 1.69 us (tt), 1.90 us (ss) | 2 us | all three | startup, extracted array |
+| Calibration clocks, reference and four units | 68.06 | 160 | all three, five mismatch samples each | calib, extracted array |
+| Calibrated unit error against the reference | 0.12 to 0.21 % (tt), 0.05 to 0.13 % (ss); 0.59 to 0.96 % (ff), missed | 0.25 % | all three, five mismatch samples each | calib, extracted array |
+| Unit error before trim, reported | 0.44 to 1.64 % | none | all three, five samples each | calib, extracted array |
+| Trim DAC worst DNL | 0.08 to 0.32 LSB over 60 samples (tt) | 0.5 LSB budget | tt_1v80_27c | trim_dac, `signoff sim --samples 60`, revision 0247d2e, schematic |
+| Unit current at mid code, output state | 32.10 uA (ss), 32.50 uA (tt), 32.75 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic`, revision 5637c04 |
+| IBIAS pin voltage | 0.69 V (ff) to 0.78 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, as above |
 
-The specification's rows that are not met yet, and the parts not built yet
-(the real-number model and its benches, the logic bench, the stock flow, the
-array layout), are listed in `signoff/pending`, which CI prints. The datasheet
-is doc/datasheet.rst and the review of the plan is doc/design_review.rst.
+The specification's rows that are not met yet and the parts not built yet
+(the real-number model and its benches, the logic bench, the stock flow) are
+listed in `signoff/pending`, which CI prints. The datasheet is
+doc/datasheet.rst, the review record doc/design_review.rst, the runs at the
+crossings of the ranges doc/crossings.rst, and each design failure has a note
+under doc/notes.
 
 ## 3. Use
 
@@ -62,13 +65,15 @@ make test     # builds from source and runs the unit tests
 ```
 
 Both install the Debian and PyPI packages the project uses first
-(libopenblas-dev, numpy, scipy, pytest and pydsm). `make whole` takes about
-half an hour on one core.
+(libopenblas-dev, numpy, scipy, pytest, pydsm, klayout and matplotlib).
+`make whole` takes about an hour on one core and 5 GB of memory. `make layout`
+draws the cell array into build/layout.
 
 ## 4. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
-machine. CI runs `signoff run signoff/caldac.toml` over every bench at the
+machine. CI runs `signoff run` on signoff/caldac.toml and signoff/cell_array.toml
+(the drawn array: DRC, LVS, extraction and zout) over every bench at the
 three corners, with fixed-seed mismatch samples where the specification asks
 for them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
@@ -83,6 +88,7 @@ The folders are listed below.
 | rtl/ | SystemVerilog of the decoder and the calibration FSM, and the scripts that turn them into kit-cell SPICE and a d_cosim image |
 | benches/ | ngspice testbenches |
 | caldac/ | Python package: stream, stimulus writer and measurements |
+| layout/ | The klayout.db script of the cell array |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, project-written cases and the planted fault |
