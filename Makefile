@@ -4,9 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all deps test whole netlists layout clean
+.PHONY: all deps test whole recal netlists layout extracted clean
 
-all: deps logic stimuli layout
+all: deps logic stimuli layout extracted
 
 # Packages from Debian and PyPI; pydsm builds against OpenBLAS
 deps: build/deps.stamp
@@ -28,6 +28,13 @@ test: all
 whole: all
 	signoff sim signoff/caldac.toml whole --corner tt_1v80_27c
 
+# Calibration at the typical corner, with its codes then held and read at
+# -40 C and 85 C in the same run. Two samples side by side take 35 to 50
+# minutes, so the target is kept out of all and test.
+recal: all
+	$(PYTHON) -m caldac.recal --out build/recal
+	signoff sim build/recal/recal.toml recal --corner tt_1v80_27c --samples 2 -j 2
+
 # Rewrites the committed array netlists and decks from their generator
 netlists:
 	$(PYTHON) spice/netlists.py
@@ -36,6 +43,12 @@ netlists:
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/cell_array.py build/layout/cell_array.gds
+
+# Magic's extraction of the array with the n-well sidewalls added, the
+# netlist that the benches simulate
+extracted: layout
+	signoff extract layout/magic.toml cell_array
+	$(PYTHON) spice/well_sidewall.py build/layout/cell_array.gds build/extracted/cell_array.spice build/extracted/cell_array_wells.spice
 
 clean: clean-stimuli logic-clean
 	rm -rf build

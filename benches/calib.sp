@@ -130,6 +130,44 @@ rrn REFN VSS 25
 .meas tran error1_post param='(cell1_post-outp_base_post)/(ref1_post-refp_bleed)-1'
 .meas tran error2_post param='(cell2_post-outp_base_post)/(ref2_post-refp_bleed)-1'
 .meas tran error3_post param='(cell3_post-outp_base_post)/(ref3_post-refp_bleed)-1'
+* Trim codes loaded by the FSM, read at the first readout window
+.meas tran t0b0 find v(TRIM0_0) at={t_post0_from}
+.meas tran t0b1 find v(TRIM0_1) at={t_post0_from}
+.meas tran t0b2 find v(TRIM0_2) at={t_post0_from}
+.meas tran t0b3 find v(TRIM0_3) at={t_post0_from}
+.meas tran t0b4 find v(TRIM0_4) at={t_post0_from}
+.meas tran t0b5 find v(TRIM0_5) at={t_post0_from}
+.meas tran t0b6 find v(TRIM0_6) at={t_post0_from}
+.meas tran t0b7 find v(TRIM0_7) at={t_post0_from}
+.meas tran t1b0 find v(TRIM1_0) at={t_post0_from}
+.meas tran t1b1 find v(TRIM1_1) at={t_post0_from}
+.meas tran t1b2 find v(TRIM1_2) at={t_post0_from}
+.meas tran t1b3 find v(TRIM1_3) at={t_post0_from}
+.meas tran t1b4 find v(TRIM1_4) at={t_post0_from}
+.meas tran t1b5 find v(TRIM1_5) at={t_post0_from}
+.meas tran t1b6 find v(TRIM1_6) at={t_post0_from}
+.meas tran t1b7 find v(TRIM1_7) at={t_post0_from}
+.meas tran t2b0 find v(TRIM2_0) at={t_post0_from}
+.meas tran t2b1 find v(TRIM2_1) at={t_post0_from}
+.meas tran t2b2 find v(TRIM2_2) at={t_post0_from}
+.meas tran t2b3 find v(TRIM2_3) at={t_post0_from}
+.meas tran t2b4 find v(TRIM2_4) at={t_post0_from}
+.meas tran t2b5 find v(TRIM2_5) at={t_post0_from}
+.meas tran t2b6 find v(TRIM2_6) at={t_post0_from}
+.meas tran t2b7 find v(TRIM2_7) at={t_post0_from}
+.meas tran t3b0 find v(TRIM3_0) at={t_post0_from}
+.meas tran t3b1 find v(TRIM3_1) at={t_post0_from}
+.meas tran t3b2 find v(TRIM3_2) at={t_post0_from}
+.meas tran t3b3 find v(TRIM3_3) at={t_post0_from}
+.meas tran t3b4 find v(TRIM3_4) at={t_post0_from}
+.meas tran t3b5 find v(TRIM3_5) at={t_post0_from}
+.meas tran t3b6 find v(TRIM3_6) at={t_post0_from}
+.meas tran t3b7 find v(TRIM3_7) at={t_post0_from}
+.meas tran trim0_code param='1*(t0b0>0.8)+2*(t0b1>0.8)+4*(t0b2>0.8)+8*(t0b3>0.8)+16*(t0b4>0.8)+32*(t0b5>0.8)+64*(t0b6>0.8)+128*(t0b7>0.8)'
+.meas tran trim1_code param='1*(t1b0>0.8)+2*(t1b1>0.8)+4*(t1b2>0.8)+8*(t1b3>0.8)+16*(t1b4>0.8)+32*(t1b5>0.8)+64*(t1b6>0.8)+128*(t1b7>0.8)'
+.meas tran trim2_code param='1*(t2b0>0.8)+2*(t2b1>0.8)+4*(t2b2>0.8)+8*(t2b3>0.8)+16*(t2b4>0.8)+32*(t2b5>0.8)+64*(t2b6>0.8)+128*(t2b7>0.8)'
+.meas tran trim3_code param='1*(t3b0>0.8)+2*(t3b1>0.8)+4*(t3b2>0.8)+8*(t3b3>0.8)+16*(t3b4>0.8)+32*(t3b5>0.8)+64*(t3b6>0.8)+128*(t3b7>0.8)'
+
 .meas tran spread_pct param='100*max(max(abs(error0_pre),abs(error1_pre)),max(abs(error2_pre),abs(error3_pre)))'
 .meas tran trim_error_pct param='100*max(max(abs(error0_post),abs(error1_post)),max(abs(error2_post),abs(error3_post)))'
 
@@ -138,7 +176,7 @@ rrn REFN VSS 25
 * device. The bridges and d_cosim store no charge, so the analog part keeps
 * the default truncation control, which saves about a third of the points.
 set xtrtol=7
-save i(vmp) i(vmr) v(RST_N) v(CAL_DONE)
+save i(vmp) i(vmr) v(RST_N) v(CAL_DONE) v(TRIM0_0) v(TRIM0_1) v(TRIM0_2) v(TRIM0_3) v(TRIM0_4) v(TRIM0_5) v(TRIM0_6) v(TRIM0_7) v(TRIM1_0) v(TRIM1_1) v(TRIM1_2) v(TRIM1_3) v(TRIM1_4) v(TRIM1_5) v(TRIM1_6) v(TRIM1_7) v(TRIM2_0) v(TRIM2_1) v(TRIM2_2) v(TRIM2_3) v(TRIM2_4) v(TRIM2_5) v(TRIM2_6) v(TRIM2_7) v(TRIM3_0) v(TRIM3_1) v(TRIM3_2) v(TRIM3_3) v(TRIM3_4) v(TRIM3_5) v(TRIM3_6) v(TRIM3_7)
 run
 * Without quit, batch mode runs the analysis a second time
 quit

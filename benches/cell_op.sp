@@ -5,6 +5,7 @@ cell_op: unit cell operating point in the output and parked states
 .include ../spice/unit_cell.spice
 .include ../spice/trim_dac.spice
 .include ../spice/sense.spice
+.include ../spice/driver.spice
 
 * Supplies and bias input
 vvss  VSS  0 0
@@ -20,15 +21,24 @@ xtrim1 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VD
 xtrim2 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TR2 trim_dac
 xtrim3 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TR3 trim_dac
 
-* Driver levels: GP low on, GN at the driver's high level, GC high
-egate GHI VSS VDDD VSS 0.72
-rgp GLO VSS 1k
+* Drivers in their static states
+* CLK is tied high, so each master latch only holds. Its state is set by .ic
+* to the T that it would have latched, and the slave follows through its
+* clocked stacks. A nodeset is lost once ngspice falls back to gmin stepping,
+* which it does here, and the latches then settled either way. The parked
+* unit holds T low as after the state latch of calib, the reference T high.
+xdon   VDDD VSS VDDD VDDD VSS  GP1 GN1 GC1 driver
+xdpark VDDD VSS VDDD VSS  VDDD GP2 GN2 GC2 driver
+xdref  VDDD VSS VDDD VDDD VDDD GP3 GN3 GC3 driver
+.ic v(xdon.M)={vdd} v(xdon.MB)=0
+.ic v(xdpark.M)=0   v(xdpark.MB)={vdd}
+.ic v(xdref.M)={vdd} v(xdref.MB)=0
 
 * Cell steered to IOUTP, cell parked into CALA, reference parked into CALB
-xon   VDDA VSS VBP VBC TR1 GLO GHI VDDD OUTP1 OUTN1 CALX unit_cell
-xpark VDDA VSS VBP VBC TR2 GHI GHI GLO OUTP2 OUTN2 CALP unit_cell
+xon   VDDA VSS VBP VBC TR1 GP1 GN1 GC1 OUTP1 OUTN1 CALX unit_cell
+xpark VDDA VSS VBP VBC TR2 GP2 GN2 GC2 OUTP2 OUTN2 CALP unit_cell
 vmpark CALP CALA 0
-xref  VDDA VSS VBP VBC TR3 GHI GHI GLO OUTP3 OUTN3 CALB unit_cell
+xref  VDDA VSS VBP VBC TR3 GP3 GN3 GC3 OUTP3 OUTN3 CALB unit_cell
 rlp1 OUTP1 VSS 25
 rln1 OUTN1 VSS 25
 rlp2 OUTP2 VSS 25
@@ -39,33 +49,50 @@ rcx CALX VSS 10k
 xsense VDDA VDDD VSS CALA CALB VSS SA SB sense
 
 .control
-op
+* .ic holds only in the operating point of a transient. The latches are
+* released after it, and 10 ns shows that they keep their state. Every figure
+* is read at the last point.
+save v(VDDA) v(VDDD) v(IBIAS) v(VBP) v(VBC) v(TR1) v(TR2) v(SA) v(CALA) v(OUTP1) i(vmpark) v(xon.COM) v(xon.SP) v(xpark.COM) v(xpark.SC) v(GP1) v(GN1) v(GC1) v(GP2) v(GN2) v(GC2) v(GP3) v(GN3)
+tran 0.1n 10n
+let last = length(time) - 1
+
 * The cell's own current is M2's in both states. The bleeds reach the
 * outputs but never CAL, so an output-side difference would mix them in.
 let i_out_ua = 1e6*abs(@m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
 let i_park_ua = 1e6*abs(@m.xpark.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
-let i_cal_ua = 1e6*i(vmpark)
-let com_out = v(xon.COM)
-let com_park = v(xpark.COM)
+let i_cal_ua = 1e6*i(vmpark)[last]
+let com_out = v(xon.COM)[last]
+let com_park = v(xpark.COM)[last]
 let com_delta_mv = 1000*(com_park - com_out)
-let sense_v = v(SA)
+let sense_v = v(SA)[last]
 let park_error_pct = 100*(i_park_ua/i_out_ua - 1)
-let ibias_pin = v(IBIAS)
+let ibias_pin = v(IBIAS)[last]
 print i_out_ua i_park_ua i_cal_ua park_error_pct com_out com_park com_delta_mv sense_v ibias_pin
-let vbp = v(VBP)
-let vbc = v(VBC)
-let trim_node = v(TR1)
+let vbp = v(VBP)[last]
+let vbc = v(VBC)[last]
+let trim_node = v(TR1)[last]
 print vbp vbc trim_node
-let m1_margin = (v(VDDA) - v(TR1)) - @m.xon.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
-let m2_margin = (v(TR1) - v(xon.COM)) - @m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m3_drop = v(xon.COM) - v(xon.SP)
+let m1_margin = (v(VDDA)[last] - v(TR1)[last]) - @m.xon.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
+let m2_margin = (v(TR1)[last] - v(xon.COM)[last]) - @m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m3_drop = v(xon.COM)[last] - v(xon.SP)[last]
 * M3 is meant to sit in triode, so its margin is negative by design
 let m3_margin = m3_drop - @m.xon.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m5_margin = (v(xon.SP) - v(OUTP1)) - @m.xon.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m1_park_margin = (v(VDDA) - v(TR2)) - @m.xpark.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
-let m2_park_margin = (v(TR2) - v(xpark.COM)) - @m.xpark.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let m7_drop = v(xpark.COM) - v(xpark.SC)
-let m8_park_margin = (v(xpark.SC) - v(CALA)) - @m.xpark.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m5_margin = (v(xon.SP)[last] - v(OUTP1)[last]) - @m.xon.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m1_park_margin = (v(VDDA)[last] - v(TR2)[last]) - @m.xpark.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
+let m2_park_margin = (v(TR2)[last] - v(xpark.COM)[last]) - @m.xpark.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let m7_drop = v(xpark.COM)[last] - v(xpark.SC)[last]
+let m8_park_margin = (v(xpark.SC)[last] - v(CALA)[last]) - @m.xpark.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 print m1_margin m2_margin m3_drop m3_margin m5_margin m1_park_margin m2_park_margin m7_drop m8_park_margin
+
+* Gate levels from the drivers, as a fraction of VDDD
+let gp_on = v(GP1)[last]/v(VDDD)[last]
+let gn_on = v(GN1)[last]/v(VDDD)[last]
+let gc_on = v(GC1)[last]/v(VDDD)[last]
+let gp_park = v(GP2)[last]/v(VDDD)[last]
+let gn_park = v(GN2)[last]/v(VDDD)[last]
+let gc_park = v(GC2)[last]/v(VDDD)[last]
+let gp_ref = v(GP3)[last]/v(VDDD)[last]
+let gn_ref = v(GN3)[last]/v(VDDD)[last]
+print gp_on gn_on gc_on gp_park gn_park gc_park gp_ref gn_ref
 .endc
 .end

@@ -325,7 +325,33 @@ is within 0.03 LSB of its top value down to 0.56 V below VDDA and falls by
 0.08 LSB at 0.60 V and 0.77 LSB at 0.68 V. cell_op puts the trim node 0.55 V
 below VDDA at that crossing, so the cells keep about 50 mV to the knee.
 
-5. Limitations
+5. Step at the hot crossings after the cell change
+===================================================
+
+The unit cell, the driver and the array extraction changed after the runs
+above (wider bleeds and output cascodes, the latch PMOS at W 2 um, M8 gated
+by GC and the n-well sidewalls, settling note section 8). The step was run
+again at both hot crossings on that revision (signoff sim, 2026-12-21, runs
+build/signoff/caldac_cross.sim.step, one after the other). ss_cold is the
+sign-off point ss_1v62_m40c, -40 C, which gave 1.49 ns on the same revision.
+
+============  ============  ==========  ======
+Crossing      settle_ns     Limit       Status
+============  ============  ==========  ======
+ff_hot_low    1.386         1.5 ns      pass
+ff_rchigh     1.282         1.5 ns      pass
+============  ============  ==========  ======
+
+The misses of section 4.2 are therefore closed. cell_op was run again at
+the same two crossings (signoff sim --schematic, runs
+build/signoff/caldac_cross.sim.cell_op). M8 is 0.19 V (ff_hot_low) and
+0.27 V (ff_rchigh) out of saturation, and the parked current differs from
+the output current by -0.023 % and -0.025 %, against -0.037 % and -0.029 %
+before the change and the 0.02 % budget line, so the misses of section 4.1
+are smaller but remain. The other blocks' benches were not run again at the
+crossings on this revision.
+
+6. Limitations
 ==============
 
 Every bench ran to the end at every crossing, and no run failed to give its

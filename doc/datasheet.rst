@@ -87,6 +87,22 @@ calibration the decoder's input registers are held, so only the cell under
 test moves. The state machine's clock gate is open only from reset release to
 CAL_DONE.
 
+A parked cell reaches its bus through M7 and M8, whose gates both follow GC,
+so the 30 idle cells keep their calibration paths off. A MIM capacitor of
+182 fF on CALB, inside the sense block, makes up for the wiring and drains of
+the longer CALA bus, so the comparator clock disturbs both sense nodes
+alike. With the sense block attached, the buses carry 273 and 272 fF (tt),
+247 and 272 fF (ss), and 307 and 283 fF (ff) on the extracted array (bus_cap,
+signoff sim at this revision).
+
+A calibration holds at its own temperature. In two samples calibrated at
+tt_1v80_27c the cells moved against the reference by up to 0.185 % at -40 C
+and 0.103 % at 85 C with their codes held (make recal, recalibration note).
+Taken as linear, a cell with the largest residual seen at tt (0.21 %)
+reaches the 0.25 % limit after 14 K, so the DAC must be calibrated again
+after a temperature change of more than 14 K. This is an estimate from two
+samples at one corner.
+
 The trim DAC of each cell takes its range from two source fingers on VBP, so
 the trim step tracks the unit current over process, supply and temperature.
 Its local NMOS mirror feeds seven unary elements of 32 LSB for bits 7 to 5
@@ -215,9 +231,9 @@ is drawn by doc/layout_png.py.
 ==============
 
 The drivers, trim DACs and comparator stay schematic with estimated wire
-loads. Magic's extraction carries the n-well area capacitance of the common
-node but not its sidewall. A calibration holds at its own temperature, and the
-run that gives the temperature change after which it must be repeated is not
-built yet. The real-number model, the model agreement bench, the logic bench
-and the stock flow are not built. The open items are listed in
-signoff/pending, which CI prints.
+loads. The n-well sidewalls of the array are added to Magic's extraction from
+the kit's junction figures at one reverse bias (0.6 V), so they do not follow
+the voltage of their nodes. The recalibration step of section 4 comes from
+two samples at the typical corner. The real-number model, the model
+agreement bench, the logic bench and the stock flow are not built. The open
+items are listed in signoff/pending, which CI prints.

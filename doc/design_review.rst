@@ -154,12 +154,13 @@ the item stands in signoff/pending.
      - A 3 uA bleed keeps each output cascode conducting, and the cascode
        bias is decoupled with 1.7 pF.
      - step at every corner and both temperature ends.
-     - Open. The driver now turns the off-going switch first, its NMOS
-       follower carries a 7 uA load so the gate high level no longer creeps,
-       and the clock tree is two kit inverter stages. On the extracted array
-       the step settles in 1.23 to 1.49 ns at -40 C and at ss, 85 C, but in
-       1.55 ns (tt) and 1.78 ns (ff) at 85 C (step, signoff sim, runs
-       settle_CORNER_a2; see the settling note). Listed in signoff/pending.
+     - Met. The driver turns the off-going switch first, its NMOS follower
+       carries a 7 uA load, its latch PMOS is W 2 um, and the clock tree is
+       two kit inverter stages. The cell has 3 um bleeds and 6 um output
+       cascodes. On the extracted array with its n-well sidewalls the step
+       settles in 1.23 to 1.49 ns at every corner and both temperature ends,
+       1.49 ns at ss_1v62_m40c, -40 C (step, signoff sim at this revision;
+       settling note).
 
    * - Id
      - Severity
@@ -211,20 +212,25 @@ the item stands in signoff/pending.
      - Not applied. A lower sense level costs comparator signal and noise,
        and a positive cascode gate costs M2 its margin at ss, -40 C.
      - cell_op prints m8_park_margin.
-     - Open. -0.002 V (tt), +0.19 V (ss) and -0.17 V (ff) against +0.05 V.
-       The parked-current error it causes is -0.009 % (tt), -0.017 % (ss)
-       and -0.015 % (ff), inside the 0.02 % budget line (cell_op, this
-       revision). Listed in signoff/pending.
+     - Open. -0.012 V (tt), +0.18 V (ss) and -0.18 V (ff) against +0.05 V.
+       The parked-current error it causes is -0.003 % (tt), -0.0003 % (ss)
+       and -0.011 % (ff), inside the 0.02 % budget line (cell_op with the
+       drivers' own gate levels, this revision). Listed in signoff/pending.
    * - D5
      - medium
      - The wells of M3 to M8 on the common node were missing from the
        loads.
      - The array is drawn. Magic's extraction carries the n-well area
-       capacitance (120 aF/um2, about 11 fF a cell on a 90 um2 well), and
-       step, zout and calib simulate the extraction.
-     - step and zout at every corner on the extracted array.
-     - Met for the area term. The sidewall of the well is not extracted and
-       its size has not been worked out yet (listed in signoff/pending).
+       capacitance (120 aF/um2, about 11 fF a cell), and spice/well_sidewall.py
+       adds each signal well's sidewall from the kit's ps2nw junction figures
+       at 0.6 V reverse bias: 21.9 fF on each common node (45.1 um of
+       perimeter) and 8.2 fF on each trim node. step, zout and calib simulate
+       that netlist (make extracted).
+     - step and zout at every corner on the extracted array with the
+       sidewalls.
+     - Met. zout 304 kohm at ff_1v98_85c (signoff run of
+       signoff/cell_array.toml, this revision). The sidewalls cost the step
+       about 0.09 ns at ss_1v62_m40c, -40 C (settling note).
    * - D6
      - low
      - cell_op's parked-current error subtracted one bleed from the other.
@@ -236,18 +242,24 @@ the item stands in signoff/pending.
      - A calibration holds only at its own temperature.
      - A run outside CI that calibrates at one temperature and reads the
        currents at the other ends.
-     - Not built yet.
-     - Open, listed in signoff/pending (recalibration).
+     - make recal (caldac/recal.py): calibration at 27 C, codes held, cells
+       read at 27 C, -40 C and 85 C in the same run.
+     - Open. Two samples at tt_1v80_27c drift by up to 0.185 % at -40 C and
+       0.103 % at 85 C, so the DAC must be calibrated again after 14 K
+       (linear estimate, recalibration note). signoff reports each recal run
+       as failed, because the FSM's d_cosim cannot run again after the reset
+       that starts the held readouts. Listed in signoff/pending.
    * - D8
      - medium
      - CI took 73 minutes, 20 minutes a calib sample.
      - At most 10 minutes a calib sample at tt, at most 75 minutes of CI.
      - The transient cost note and the calibration timing note.
-     - Open. One sample took 32.4 minutes at tt_1v80_27c on a machine
-       loaded 7 to 13 deep (calibration timing note). The restored
-       truncation control saved a third of the points. The 1 ns d_cosim
-       output delay sets a floor of one point a nanosecond. Listed in
-       signoff/pending.
+     - Open. One sample takes 22 minutes at tt_1v80_27c (1,320 s on one
+       thread, calibration timing note). Looser truncation control saved up
+       to 28 % of the iterations but moved the trim codes at ff and ss, and
+       bypass moved the readouts, so neither was kept. The 1 ns d_cosim
+       output delay and the comparator clock edges set most of the points.
+       Listed in signoff/pending.
    * - D9
      - medium
      - The spread before trim read 3 to 398 %, because drivers sat in their

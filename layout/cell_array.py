@@ -18,11 +18,11 @@ DEVICES = {
     "m3":  (6.00,   0.35,   2,       True),
     "m4":  (6.00,   0.35,   2,       True),
     "m7":  (6.00,   0.35,   2,       True),
-    "m5":  (2.00,   0.35,   2,       True),
-    "m6":  (2.00,   0.35,   2,       True),
-    "m8":  (2.00,   0.35,   2,       True),
-    "m9":  (1.00,   2.00,   1,       False),
-    "m10": (1.00,   2.00,   1,       False),
+    "m5":  (3.00,   0.35,   2,       True),
+    "m6":  (3.00,   0.35,   2,       True),
+    "m8":  (3.00,   0.35,   2,       True),
+    "m9":  (3.00,   2.00,   1,       False),
+    "m10": (3.00,   2.00,   1,       False),
 }
 
 # ------------------------------------------------------------------------------
@@ -264,13 +264,14 @@ def tile_plan():
     plan["com_well"] = edge + WELL + left_width + WELL + WELL_GAP
     plan["row_x"] = plan["com_well"] + WELL
     plan["row_width"] = 3 * island + 2 * 0.27
-    plan["com_tap"] = plan["row_x"] + plan["row_width"] + TAP_GAP
+    plan["gc_x"] = plan["row_x"] + plan["row_width"] + 0.35
+    plan["com_tap"] = plan["row_x"] + plan["row_width"] + 0.7
     plan["width"] = plan["com_tap"] + SD + WELL + edge
 
     plan["buses"] = [0.5 + k * BUS_STEP for k in (2, 1, 0)]
     plan["row_b"] = plan["buses"][0] + 0.7
     first = plan["row_b"] + max(wb, w9) + POLY_CUT + CUT + 0.9
-    names = ["VSS", "VDDA", "VBP", "SC", "SN", "SP", "COM"]
+    names = ["GC", "VSS", "VDDA", "VBP", "SC", "SN", "SP", "COM"]
     plan["tracks"] = {name: first + k * TRACK_STEP for k, name in enumerate(names)}
     plan["row_a"] = plan["tracks"]["COM"] + 1.0
     plan["vbc"] = plan["row_a"] + max(wa, w2) + POLY_CUT + CUT / 2
@@ -336,6 +337,12 @@ def tile(plan, x0, y0, cell, outputs, lane):
             via1(region + SD / 2, t[name])
         cx, cy = bar_contact(poly, length, ya + width)
         label("met1", gate, cx, cy)
+        if switch == "m7":
+            gc_x = x0 + plan["gc_x"]
+            box("met1", cx, cy - 0.145, gc_x + 0.07, cy + 0.145)
+            box("met1", gc_x - 0.07, t["GC"] - 0.16, gc_x + 0.07, cy + 0.145)
+            box("met1", gc_x - 0.13, t["GC"] - 0.16, gc_x + 0.13, t["GC"] + 0.16)
+            via1(gc_x, t["GC"])
 
         width = DEVICES[cascode][0]
         regions, poly = diffusion(x, yb + wb - width, width, length, 2, DEVICES[cascode][3])
@@ -346,9 +353,12 @@ def tile(plan, x0, y0, cell, outputs, lane):
         bus = y0 + plan["buses"][k]
         strip(regions[1], bottom, yb + wb, bus)
         stack(regions[1] + SD / 2, bus, 1, 3)
+        # The calibration cascode M8 takes its gate from GC, so that it is off
+        # with M7 and hides its source node from the CAL bus.
+        gate_net = "GC" if cascode == "m8" else "VSS"
         cx, cy = bar_contact(poly, length, yb + wb)
-        box("met1", cx - 0.145, cy, cx + 0.145, t["VSS"] + 0.16)
-        via1(cx, t["VSS"])
+        box("met1", cx - 0.145, cy, cx + 0.145, t[gate_net] + 0.16)
+        via1(cx, t[gate_net])
 
     # psdm spans the gaps between islands, which are narrower than its spacing
     x = x0 + plan["row_x"]
@@ -360,7 +370,7 @@ def tile(plan, x0, y0, cell, outputs, lane):
     via1(x0 + plan["com_tap"] + SD / 2, t["COM"])
     box("nwell", x0 + plan["com_well"], yb - WELL, x0 + plan["com_tap"] + SD + WELL, ya + wa + WELL)
 
-    for name in ("COM", "SP", "SN", "SC"):
+    for name in ("COM", "SP", "SN", "SC", "GC"):
         track(plan, x0, t[name])
     return lane_x, lane_y
 

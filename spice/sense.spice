@@ -19,6 +19,14 @@ xc1 SA VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc2 SB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ------------------------------------------------------------------------------
+* Bus balance
+* ------------------------------------------------------------------------------
+* CALB carries the reference alone, so it takes the 182 fF by which the
+* extracted CALA bus exceeds it at every corner. The comparator clock then
+* kicks both sense nodes alike, and the swap cannot cancel what follows a bus.
+xcb CALB VSS sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+
+* ------------------------------------------------------------------------------
 * Swap switches
 * ------------------------------------------------------------------------------
 * Current-driven nodes, so on-resistance mismatch adds no error

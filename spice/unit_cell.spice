@@ -25,20 +25,23 @@ xm3 SP GP COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 p
 xm4 SN GN COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 
 * Output cascodes, gates on VSS
-* W/L 11 holds the cascode source near 0.8 V at ss, -40 C. Two fingers share
-* one drain, so the cell loads IOUTP with about 2 fF of junction.
-xm5 IOUTP VSS SP COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-xm6 IOUTN VSS SN COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+* W/L 17 keeps the cascode sources low, so that the switch turning on takes
+* less charge from COM at the hot corners. Two fingers share one drain.
+xm5 IOUTP VSS SP COM sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
+xm6 IOUTN VSS SN COM sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
 
 * Calibration path, copies of M3 and M5
-* The parked cell then runs at the output operating point.
+* The parked cell then runs at the output operating point. M8 takes its gate
+* from GC, low only when parked, so an idle cell hides SC from the CAL bus.
+* With the gate on VSS each idle M8 conducted weakly at the sense level, and
+* CALA carried 0.87 pF at ff, 85 C against 57 fF on CALB.
 xm7 SC GC COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-xm8 CAL VSS SC COM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xm8 CAL GC SC COM sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
 
-* Cascode bleed, about 3 uA into each output at all times
+* Cascode bleed, about 9 uA into each output at all times
 * Without it the off-side cascode source discharges through its own cascode,
 * and that tail into the off output lasts over 1 ns. The bleed adds the same
 * current to both outputs, so the differential output does not see it.
-xm9  SP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm10 SN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9  SP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm10 SN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends unit_cell

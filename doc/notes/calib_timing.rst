@@ -6,49 +6,83 @@ Note: run time of the calib bench
 ======================
 
 The calibration bench simulates the reference and four unit cells with their
-drivers, trim DACs, bias, sense resistors, comparator and the calibration FSM
-in d_cosim, from a supply ramp through 68 calibration clocks to the readout,
-8.5 us in all. The FSM image runs its own 400 MHz clock, so the analog CLK pin
-carries edges only where the drivers latch a readout code. CI runs fifteen
-samples of it and allows 10 minutes a sample at tt_1v80_27c.
+drivers, trim decoders and DACs, bias, sense resistors, comparator and the
+calibration FSM in d_cosim, from a supply ramp through 68 calibration clocks
+to the readout, 8.5 us in all. The FSM image runs its own 400 MHz clock, so
+the analog CLK pin carries edges only where the drivers latch a readout code.
+CI runs fifteen samples of it, and the design review (finding D8) allows
+10 minutes a sample at tt_1v80_27c.
 
 2. Where the time goes
 ======================
 
-A time point costs about 3.5 Newton iterations of 15 to 19 ms each on one
-thread, mostly BSIM4 evaluation. The largest time step is 1 ns, the output
-delay of the FSM image, so no part of the run takes fewer than 1,000 points
-a microsecond. The table below splits the accepted points of the full run
-with the present options (version 7 in section 3) by phase.
+A time point costs about 3.5 Newton iterations. An iteration of this netlist
+(8,546 equations) takes 14.5 ms of CPU time on one thread while the machine
+carries a load of 4 to 5, and about 18 ms at a load of 10. Device evaluation
+takes 71 % of it and the KLU factorization 12 %. The table below counts the
+transistors of the netlist by block.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
+=====================================  ===========  =========
+Block                                  Transistors  Share
+=====================================  ===========  =========
+Cell array, extracted                  660          42 %
+Trim DACs, five                        295          19 %
+Trim decoders, four                    272          17 %
+Drivers, five                          180          11 %
+Clock tree                             110          7 %
+Sense, preamplifier and latch          39           2 %
+Bias and IBIAS source                  14           1 %
+=====================================  ===========  =========
 
-   * - Phase
-     - Points
-     - Points per ns
-   * - Quiet spans before release and after CAL_DONE
-     - 1,547
-     - 1.0
-   * - State latch and readout windows, 11 clock bursts
-     - 5,734
-     - 2.2 to 3.6
-   * - Calibration, 2.2 us to 7.65 us
-     - 17,395
-     - 3.2
+Only three leaves of the clock tree (CK1, CK2, CKR) drive nothing in this
+bench. Thinning them would save about 3 % of the device evaluations, and
+every other block is either judged or carries a calibrated cell, so the
+per-iteration cost is fixed to within a few percent.
 
-Each burst of four CLK pulses adds about 380 points to the 1 ns floor. The
-calibration phase holds 70 % of the points, and its cost follows from the
-FSM's own schedule (three comparator firings and one trim code change every
-80 ns), which the bench cannot thin out.
+The largest time step is 1 ns, the output delay of the FSM image, so no part
+of the run takes fewer than 1,000 points a microsecond. The table below
+splits the accepted points of the present bench (version 8 in section 3) by
+phase, at tt_1v80_27c, sample 1.
+
+==================================================  ======  =============
+Phase                                               Points  Points per ns
+==================================================  ======  =============
+Start-up and pre-trim readout, 0 to 2.2 us          3,313   1.5
+Calibration, 2.2 us to 7.65 us                      17,282  3.2
+After CAL_DONE, post-trim readout                   1,582   1.9
+==================================================  ======  =============
+
+A probe of the first 2.7 us with the time points written out (run folder
+build/h2/runs/probe) shows where the calibration points go. Every rising and
+every falling edge of CMPCLK (six a calibration clock) costs about 33 points,
+about 200 in all, because the StrongARM regenerates and resets with steps of 5
+to 50 ps. A trim code change costs about 25 points, and the 1 ns floor adds
+80. The FSM's schedule sets these edges, so the bench cannot thin them out.
+Each clock burst of the readout adds 160 to 200 points to the floor.
+
+The quiet spans are bounded by the rules of the pins. RST_N must rise at
+least 2 us after the supplies, so the first 2.2 us hold at least 2,200 points
+whatever the schedule inside them, and the post-trim readout takes 850 ns
+after CAL_DONE. Shorter readout windows would save at most 350 points (2 %),
+so the schedule was left as it is.
 
 3. Record
 =========
 
 The table below lists each version, in order, with what was seen and what was
-changed. Versions 1 to 5 ran the former trim DAC and bias, versions 6 on the
-segmented NMOS trim DAC and the NMOS-diode bias input.
+changed. Versions 1 to 5 ran the former trim DAC and bias, versions 6 and 7
+the segmented NMOS trim DAC, and versions 8 on the trim decoder as its own
+block. Versions 8 to 13 were run on 2026-12-21 by hand with
+``ngspice -b run.sp`` on copies of signoff's deck, except the reference run
+of version 8, which was ``signoff sim build/h2/h2.toml c8 --corner
+tt_1v80_27c --samples 2 -j 2`` (run folder
+build/signoff/h2.sim.c8/spec/c8/tt_1v80_27c_sample_N). Every hand run is
+sample 1 (seed 1) and has its own folder under build/h2/runs/. The runs at
+ff_1v98_85c and ss_1v62_m40c take the same deck under signoff's header for
+that corner. Every run uses the netlist of the reference run (its
+cells.spice), which predates the changes of the driver, the sense block and
+the unit cell made the same day. Times are CPU seconds of the transient
+analysis.
 
 .. list-table::
    :header-rows: 1
@@ -97,65 +131,135 @@ segmented NMOS trim DAC and the NMOS-diode bias input.
      - One pulse ahead of each latch edge in place of two before and one
        after, and no closing latch after the last window
    * - 8
-     - Version 7 with the thinner clock bursts (present bench)
-     - Not measured yet. About 2,300 fewer points than version 7 are
-       expected
-     - None yet
-
-Version 6 was run with ``signoff sim signoff/caldac.toml calib --corner
-tt_1v80_27c --samples 2 -j 2`` (signoff takes no single sample), and version 7
-by hand on a copy of signoff's deck of sample 1. The machine carried a load of
-7 to 13 on eight cores throughout, so the times are upper bounds. Version 7
-gave the figures of version 6 to within 1 %, except the error of cell 3 after
-trim (section 4).
+     - Version 7 with the thinner clock bursts and the trim decoders
+       (present bench)
+     - 22.0 min (1,320 s), 91,066 iterations, 22,177 points of which
+       4,693 rejected. Sample 2 took 1,338 s, sample 1 at ff_1v98_85c
+       1,366 s and at ss_1v62_m40c 1,450 s
+     - Device bypass
+   * - 9
+     - Version 8 with ``.option bypass=1`` (runs/v9a)
+     - 18.2 min (1,093 s), 90,677 iterations. Same trim codes, but the
+       pre-trim error of cell 3 moved from 1.229 % to 1.458 % and its
+       post-trim error from -0.158 % to -0.229 %. Rejected
+     - Gear integration
+   * - 10
+     - Version 8 with ``method=gear`` (runs/v10)
+     - Stopped unfinished after 26 CPU minutes, longer than version 8 took
+       in all. Rejected
+     - Looser truncation control
+   * - 11
+     - Version 8 with ``set xtrtol=20`` (runs/v11)
+     - 22.6 min (1,354 s) at a load of 10, 74,242 iterations (18 % fewer),
+       17,762 points. Every figure at tt within 1e-4 % of version 8, but at
+       ff_1v98_85c two codes moved, by one and two LSB, and the post-trim
+       error of cell 3 from -0.889 % to -0.790 % (run v11_ff). Its ss run
+       was stopped once ff had decided. Rejected
+     - trtol 50
+   * - 12
+     - Version 8 with ``set xtrtol=50`` (runs/v12)
+     - 19.9 min (1,195 s) at a load of 10, 65,484 iterations (28 % fewer),
+       15,434 points. Every figure at tt within 1e-4 % of version 8, but at
+       ff_1v98_85c the trim codes moved by up to 4 LSB and the post-trim
+       error of cell 2 from -0.923 % to -0.722 %, and at ss_1v62_m40c
+       by up to 2 LSB (section 4). Rejected
+     - trtol 500, to find the edge
+   * - 13
+     - Version 8 with ``set xtrtol=500`` (runs/v13)
+     - 11.5 min (690 s), 47,681 iterations, 10,916 points. The trim codes
+       moved by up to 26 LSB at tt and trim_error_pct rose from 0.158 % to
+       1.280 %. Rejected
+     - None. Version 8 stays
 
 ngspice cuts trtol to 1 for the whole netlist as soon as it holds an XSPICE
-device. Over the first 2.3 us that cost 58 % more time than trtol 7. The bridges and d_cosim hold no charge, so the deck
-sets ``xtrtol`` back to the default of 7. The tolerances are bounded by the
+device, and the deck sets ``xtrtol`` back to the default of 7 because the
+bridges and d_cosim hold no charge. The tolerances are bounded by the
 comparator, which must resolve 16 nA (0.16 mV on the 10 kohm sense
 resistors). reltol 1e-4 holds those nodes to 32 uV, and vntol 1 uV and abstol
-0.1 nA sit 160 times below the step.
+0.1 nA sit 160 times below the step. The truncation tolerance scales with
+reltol as well, so at reltol 1e-4 a trtol of 70 would restore the truncation
+control of the default reltol. The pre-trim readouts, which are settled DC
+values, keep five digits up to trtol 500. The comparator's decisions at
+ff_1v98_85c and ss_1v62_m40c do not, which means that they depend on the
+transient around each firing and not only on the DC difference on the sense
+resistors.
 
-4. Figures at tt_1v80_27c
-=========================
+4. Figures
+==========
 
-The figures of the two samples of version 6 are listed below. No pass ended
-at an end of the trim range.
+The table below compares the figures of version 8 with those of the
+truncation versions at tt_1v80_27c, sample 1. Errors are in percent.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
+================  =========  ==========  ==========  ===========
+Figure            Version 8  Version 11  Version 12  Version 13
+================  =========  ==========  ==========  ===========
+clocks            68.059     68.059      68.059      68.059
+spread_pct        1.4432     1.4431      1.4431      1.4432
+trim_error_pct    0.15758    0.15766     0.15757     1.2797
+error0_post       -0.05745   -0.05752    -0.05748    -0.65838
+error3_post       -0.15758   -0.15766    -0.15757    0.29259
+trim0_code        100        100         100         88
+trim1_code        98         98          98          92
+trim2_code        117        117         117         143
+trim3_code        100        100         100         109
+================  =========  ==========  ==========  ===========
 
-   * - Figure
-     - Sample 1
-     - Sample 2
-   * - clocks
-     - 68.06
-     - 68.06
-   * - trim_error_pct
-     - 0.162
-     - 0.194
-   * - spread_pct
-     - 0.997
-     - 0.279
-   * - base_shift_cells
-     - 5.6e-5
-     - 5.9e-5
+The table below compares version 8 with version 12 at ff_1v98_85c, sample 1
+(runs c8_ff and v12_ff). The pre-trim figures agree to 1e-4 %, and the
+search does not.
 
-Seven of the eight calibrated cells end below the reference, by 0.04 % to
-0.19 % (one to four trim LSB). In sample 1, cell 3 ended at -0.120 % in
-version 6 and at +0.118 % in version 7, about five LSB apart, from solver
-options alone. A search that is decided by the DC difference on the sense
-resistors should not move by more than one step for such a change, so the
-margin of 0.06 % to the 0.25 % limit is smaller than it looks.
+================  ==================  ==================
+Figure            Version 8           Version 12
+================  ==================  ==================
+spread_pct        1.3223              1.3223
+trim_error_pct    0.95805             0.93554
+error0_post       -0.85097            -0.69762
+error2_post       -0.92287            -0.72248
+trim0_code        87                  90
+trim1_code        83                  84
+trim2_code        100                 104
+trim3_code        88                  87
+Iterations        92,506              66,151
+================  ==================  ==================
+
+The table below compares version 8 with version 12 at ss_1v62_m40c, sample 1
+(runs c8_ss and v12_ss). Three of the four codes moved, by up to two LSB.
+
+================  ==================  ==================
+Figure            Version 8           Version 12
+================  ==================  ==================
+spread_pct        1.6352              1.6353
+trim_error_pct    0.07476             0.12251
+error1_post       0.02218             0.12251
+error3_post       -0.04801            0.05272
+trim0_code        98                  98
+trim1_code        95                  97
+trim2_code        117                 116
+trim3_code        98                  100
+Iterations        90,605              63,478
+================  ==================  ==================
+
+At tt, sample 1, the codes of version 8 agree with those of bypass, trtol 20
+and trtol 50. In version 7 cell 3 of sample 1 ended five LSB from version 6
+after a change of solver options, and between trtol 7 and 50 the search
+moves by up to four LSB at ff and two at ss. A decision that follows the
+integration of the latch and its kickback can also differ between the three
+firings 10 ns apart that the majority combines, so this belongs with the trim
+error at ff.
 
 5. Cost in CI
 =============
 
 CI runs fifteen calib samples, three whole-DAC runs, six step runs and the
-short benches. In the CI run of revision 3ff18d0 on a clean clone the spec
-check took 4,295 s (72 minutes) on eight cores, with the calib samples at
-about 20 minutes each. Version 7 is still three times over the 10 minutes a
-sample. The 1 ns step and the calibration phase set most of that, and a
-larger step during calibration needs a longer d_cosim output delay, which is
-built in ``rtl/logic.mk``.
+short benches. The CI run of revision 5637c04 on a clean clone took 96
+minutes on eight cores, with the calib samples at about 24 minutes each.
+Version 8 stays, so CI keeps its 92 to 96 minutes, of which the fifteen
+calib samples at 22 to 23 CPU minutes make about 340 core-minutes. trtol 20
+and 50 would have saved about 4 and 6 minutes a sample, 8 to 12 minutes of
+CI on eight cores, and neither reaches 10 minutes a sample.
+
+The 1 ns floor alone costs about 8,500 points, 23,000 iterations or 5.5
+minutes, and the CMPCLK edges cost the rest. A run of 10 minutes at tt needs
+either a larger step in the spans where the FSM is in reset or done, which
+the 1 ns d_cosim output delay built in ``rtl/logic.mk`` forbids for the whole
+run, or fewer edges of the comparator clock on transistors.

@@ -108,26 +108,147 @@ ff_1v98_85c             no value    2.08        1.23        1.78
 The first attempt gave 1.23 ns at -40 C and 1.81 ns at 85 C (tt).
 
 A step run takes 6.5 to 10 minutes for both temperatures, on two ngspice
-processes of one thread each, and each process holds about 4.8 GB. Two runs
-at once beside the other benches of the machine have exhausted its memory.
+processes of one thread each, and each process holds about 3 to 4.8 GB. Two
+runs at once beside the other benches of the machine have exhausted its
+memory more than once.
 
-6. Still open
-=============
+The gate measures of the step deck (gp_fall_delay, gn_rise_delay and
+crossing) count edges from 19 ns, after T has risen. Counted from t = 0 they
+could pick an edge of the start-up, as in run h1_sw4_ff, where
+gn_rise_delay read -18.2 ns at -40 C. No row judges them.
 
-The row is still missed at 85 C, at tt (1.55 ns) and at ff (1.78 ns), and
-ss, -40 C meets it with almost no margin (1.49 ns, on the falling step). What
-is left is the recovery of COM and SP through the output cascode, which no
-timing of the gates can remove at every corner, since the charge to repay
-changes more with temperature than the off time does. Less charge on COM and
-SP is needed, and that lies in the cell. In the reduced bench, switches of
-W 8 um (M3, M4 and M7) brought ff, 85 C from 1.88 ns to 1.58 ns with the
-first attempt's driver, but they raise the switch drop at ss, -40 C well above
-50 mV. A larger cascode bleed would keep the off-side cascode source nearer
-its on level.
+6. Third attempt, unit cell sizes
+=================================
 
-The bench reads the output current through the ammeter in front of the 25 ohm
-and 2 pF load, so it includes the current of the capacitor. With trapezoidal
-integration at the 50 ps largest step this current alternates by about
-1.4 LSB from point to point (ff, 85 C, 0.9 ns to 1.2 ns after the edge) until
-an edge forces shorter steps. The last point outside the band can therefore
-fall on such an alternation.
+The third attempt changed only the unit cell. The reduced bench of section 3
+was rerun from the a2 decks with the extracted widths of the switches
+(M3, M4 and M7), the bleeds (M9 and M10) and the output cascodes (M5, M6
+and M8) scaled in place, so the wiring capacitance stayed that of the drawn
+array. Each candidate's headroom came from cell_op at the three corners.
+The table below gives the reduced-bench settle_ns (2026-12-21, folders
+build/h1/runs/NAME_CORNER, with a2 in the folders named base) and the
+headroom at ss_1v62_m40c, where it is least. Widths are totals in um, and
+M2 margin is VSD beyond VDSAT in the output and parked states.
+
+==========  ========  ========  ========  ======  ======  =======  =========  ==========
+Candidate   M3, M4,   M9, M10   M5, M6,   ff      tt      ss       M2 margin  Switch
+            M7                  M8        85 C    85 C    -40 C    (mV)       drop (mV)
+==========  ========  ========  ========  ======  ======  =======  =========  ==========
+a2          12        1         4         1.77    1.55    1.45     77 / 64    52
+sw5         10        1         4         1.60    --      1.50     66 / 54    62
+sw4         8         1         4         1.44    1.24    1.53     52 / 41    75
+b3          12        3         4         1.61    --      1.53     59 / 64    48
+sw5b2       10        2         4         1.48    --      1.56     58 / 54    59
+sw4b3       8         3         4         1.26    --      1.57     36 / 41    69
+c3          12        1         6         1.33    --      1.75     117 / 104  67
+b3c3        12        3         6         1.23    1.23    1.77     104 / 104  61
+==========  ========  ========  ========  ======  ======  =======  =========  ==========
+
+Every change that shortened the settling at 85 C lengthened it at ss, -40 C.
+At each transition the switch turning on takes charge from COM, for its
+channel and to lift its cascode source from the off level to the on level,
+while M2 feeds COM during the time both switches are off. The remainder is
+repaid through the output cascode, and COM and SP recover together with a time
+constant of 0.5 ns (ss, -40 C) to 0.8 ns (ff, 85 C). At ff, 85 C the charge
+taken exceeds what the off time supplies, so COM dips by 16 mV and the output
+falls short. At ss, -40 C the gates swing only 0.75 V and both switches are
+off for about 0.2 ns, so COM overshoots by 126 mV and the output carries the
+excess. Smaller switches, a larger bleed and wider output cascodes, which
+lower the common node, all move that balance the same way at every corner, so
+they help at 85 C and hurt at -40 C. Runs with a capacitor added on every
+cell's node confirmed it. With 10 fF more on each SP the reduced bench gave
+1.23 ns at ss, -40 C but 1.93 ns at tt, 85 C and 2.10 ns at ff, 85 C. With 20
+fF more on each COM ss, -40 C went from 1.45 ns to 1.55 ns, and 100 fF more on
+each trim node left it at 1.45 ns.
+
+The candidate with the smallest worst case, sw4 (switches of W 8 um), was
+run on the full bench with its own drawn array (step, 2026-12-21, runs
+h1_sw4_tt, h1_sw4_ss and h1_sw4_ff). It moves the miss to ss, -40 C, as
+the table below shows, and it leaves M2 only 41 mV beyond VDSAT in the
+parked state at ss_1v62_m40c, against 50 mV. It was therefore not applied,
+and the unit cell and the drawn array are unchanged.
+
+======================  ==========  ==========
+Corner                  -40 C (ns)  85 C (ns)
+======================  ==========  ==========
+tt_1v80_27c             1.23        1.23
+ss_1v62_m40c            1.61        1.23
+ff_1v98_85c             1.23        1.38
+======================  ==========  ==========
+
+The extracted output impedance of the sw4 array is 516 kohm at
+ff_1v98_85c (zout, run h1_sw4_zout), against 388 kohm for the present array.
+
+7. Cell together with the driver
+================================
+
+The off time is set in the driver by the latch PMOS xlp1 and xlp2, which
+pull up the rising side of Q and QB, so a wider latch PMOS shortens it.
+Scratch copies of the driver with xlp1 and xlp2 wider were run in
+the reduced bench with the b3c3 cell, which keeps the switches and so M7
+unchanged. The results are given below (settle_ns).
+
+==================  ========  ========  ========
+Latch PMOS W (um)   ff 85 C   tt 85 C   ss -40 C
+==================  ========  ========  ========
+1 (present)         1.23      1.23      1.77
+1.5                 1.23      --        1.55
+1.75                1.34      1.28      1.38
+2                   1.43      1.33      1.23
+==================  ========  ========  ========
+
+Both latch widths were then run on the full bench with the b3c3 array
+(step, 2026-12-21). The runs are h1_b3c3lp_tt, h1_b3c3lp_ss and
+h1_b3c3lp_ff for W 1.75 um, and h1_b3c3lp2_tt, h1_b3c3lp2_ss (-40 C),
+h1_b3c3lp2_ss85 (85 C) and h1_b3c3lp2_ff for W 2 um. The -40 C process of
+the first ss run at W 1.75 um was killed by the kernel when the machine ran
+out of memory, so -40 C was run again alone under the same name, and the
+85 C figure comes from the first run (kept in build/h1/keep_b3c3lp_ss_85).
+The table gives settle_ns.
+
+======================  ==========  ==========  ==========  ==========
+Corner                  W 1.75      W 1.75      W 2         W 2
+                        -40 C       85 C        -40 C       85 C
+======================  ==========  ==========  ==========  ==========
+tt_1v80_27c             1.23        1.24        1.23        1.28
+ss_1v62_m40c            1.48        1.20        1.40        1.23
+ff_1v98_85c             1.23        1.30        1.23        1.33
+======================  ==========  ==========  ==========  ==========
+
+Both widths meet the row at every corner and temperature. At ss, -40 C the
+full bench settled 0.10 ns (W 1.75 um) and 0.17 ns (W 2 um) later than the
+reduced bench, so the reduced bench alone is not enough to judge that point.
+
+The b3c3 cell has M2 at 104 mV beyond VDSAT in both states at
+ss_1v62_m40c. Its switch drop is 61 mV, above the 50 mV of the headroom
+budget, but the common node sits at 0.85 V against 0.87 V now, because the
+wider cascode needs less VSG. Its parked-current error is -0.0003 % to
+-0.011 % (cell_op), and M8 leaves saturation by 0.18 V at ff_1v98_85c, as
+against 0.17 V now. Its extracted output impedance is 350 kohm at
+ff_1v98_85c (zout, run h1_b3c3_zout). The bleeds of W 3 um draw about
+0.38 mA more from VDDA for the array (0.7 mW at 1.8 V).
+
+8. Applied design
+=================
+
+The b3c3 cell (bleeds of W 3 um, output cascodes and M8 of W 6 um) and the
+driver's latch PMOS at W 2 um were applied to the unit cell, the drawn array
+and the driver. The same revision gives M8 its gate from GC (note on the
+calibration miss at ff_1v98_85c) and adds the n-well sidewalls to the
+extracted array, about 21.9 fF on each common node. The full bench on that
+array gave the figures below (step, signoff sim at this revision,
+2026-12-21).
+
+======================  ==========  ==========
+Corner                  -40 C (ns)  85 C (ns)
+======================  ==========  ==========
+tt_1v80_27c             1.23        1.24
+ss_1v62_m40c            1.49        1.23
+ff_1v98_85c             1.23        1.28
+======================  ==========  ==========
+
+The row is met at every corner and temperature. The sidewalls cost about
+0.09 ns at ss, -40 C (1.40 ns without them), which is the point with the
+least margin, 14 ps. That point is set by the overshoot of COM during the
+off time, so a further cut would come from the driver's off time at low
+supply and cold, not from the cell.

@@ -67,7 +67,10 @@ make test     # builds from source and runs the unit tests
 Both install the Debian and PyPI packages the project uses first
 (libopenblas-dev, numpy, scipy, pytest, pydsm, klayout and matplotlib).
 `make whole` takes about an hour on one core and 5 GB of memory. `make layout`
-draws the cell array into build/layout.
+draws the cell array into build/layout, and `make extracted` writes the
+array's extraction with its n-well sidewalls, which the benches simulate.
+`make recal` calibrates at tt_1v80_27c and reads the held trim at -40 C and
+85 C (two samples, about 35 minutes on two cores).
 
 ## 4. Sign-off
 
@@ -84,11 +87,11 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One hand-written subcircuit a file; `netlists.py` writes the array, the top and two decks |
+| spice/ | One hand-written subcircuit a file; `netlists.py` writes the array, the top and two decks, and `well_sidewall.py` adds the n-well sidewalls to the array extraction |
 | rtl/ | SystemVerilog of the decoder and the calibration FSM, and the scripts that turn them into kit-cell SPICE and a d_cosim image |
 | benches/ | ngspice testbenches |
 | caldac/ | Python package: stream, stimulus writer and measurements |
-| layout/ | The klayout.db script of the cell array |
+| layout/ | The klayout.db script of the cell array, and the configuration with which `make extracted` has the array extracted |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, project-written cases and the planted fault |
