@@ -43,7 +43,7 @@ VDDA      supply     Cells, bias, trim DACs, comparator
 VDDD      supply     Drivers, clock tree, decoder, calibration logic
 VSS       ground     Common ground and substrate
 IBIAS     input      10 uA into the pin, which sits one NMOS VGS above VSS
-                     (0.69 V to 0.78 V over corners, section 5)
+                     (0.70 V to 0.79 V over corners, section 5)
 CLK       input      400 MHz sample clock
 D[4:0]    input      Offset-binary code 0 to 31
 RST_N     input      Active low, asynchronous assertion
@@ -93,7 +93,7 @@ so the 30 idle cells keep their calibration paths off. A MIM capacitor of
 the longer CALA bus, so the comparator clock disturbs both sense nodes
 alike. With the sense block attached, the buses carry 273 and 272 fF (tt),
 247 and 272 fF (ss), and 307 and 283 fF (ff) on the extracted array (bus_cap,
-signoff sim at this revision).
+signoff sim at revision 9449b5c).
 
 A calibration holds at its own temperature. In two samples calibrated at
 tt_1v80_27c the cells moved against the reference by up to 0.185 % at -40 C
@@ -135,29 +135,30 @@ VGS above VSS. The source that feeds it must hold 10 uA between 0.6 V and
 0.9 V. The benches feed it from a PMOS mirror of kit transistors
 (benches/ibias_source.spice), so a pin outside that range would show as a
 wrong current. The pin voltages below are from cell_op (signoff sim
---schematic).
+--schematic, revision 9449b5c).
 
 =============  ============
 Corner         IBIAS pin
 =============  ============
-ss_1v62_m40c   0.78 V
-tt_1v80_27c    0.73 V
-ff_1v98_85c    0.69 V
+ss_1v62_m40c   0.79 V
+tt_1v80_27c    0.74 V
+ff_1v98_85c    0.70 V
 =============  ============
 
 VBP comes from a replica of seven source fingers and a copy of M2 at 60 uA,
 whose diode closes through an lvt NMOS follower, so that the replica's sink
 sits 0.7 V above VBP. After a 200 ns ramp of the supplies and IBIAS, the unit
 current and a mid-code trim current are within 0.05 % of the unit current of
-their final values within 1.84 us at every corner (startup, section 6).
+their final values within 1.92 us at every corner (startup, section 6).
 
 6. Results
 ==========
 
 The cell array is drawn, so the zout, step, startup and calib benches simulate
-its capacitance extraction, and every other block is the schematic with
-estimated wire loads. The figures below come from the CI run of a clean clone
-of revision 5637c04 unless the run column says otherwise.
+its capacitance extraction with the n-well sidewalls added, and every other
+block is the schematic with estimated wire loads. The figures below come from
+the CI run of a clean clone of revision 9449b5c unless the run column says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -169,29 +170,29 @@ of revision 5637c04 unless the run column says otherwise.
      - Corners
      - Run
    * - Settled output error, 100-sample stream, whole DAC
-     - 0.094 LSB (ss), 0.109 LSB (tt), 0.274 LSB (ff)
+     - 0.093 LSB (ss), 0.109 LSB (tt), 0.275 LSB (ff)
      - 0.5 LSB
      - all three
      - whole
    * - Power at 400 MS/s (the FSM in d_cosim draws none)
-     - 5.48 mW (tt; 4.63 mW at ss, 6.49 mW at ff)
+     - 6.17 mW (tt; 5.25 mW at ss, 7.26 mW at ff)
      - 8 mW
      - tt_1v80_27c
      - whole
    * - Unit-cell output impedance at 20 MHz, 31 times the impedance at
        IOUTP with every unit steered there, so that every capacitance a cell
        and its wiring hang on the output counts
-     - 388 kohm (ff), 608 kohm (tt), 749 kohm (ss); 10.6 to 20.5 fF a cell
+     - 304 kohm (ff), 496 kohm (tt), 631 kohm (ss); 12.6 to 26.2 fF a cell
      - 200 kohm min
      - all three
      - zout, extracted array
    * - Full-scale step settled to 0.5 LSB
-     - 1.23 to 1.49 ns; 1.54 ns (tt) and 1.78 ns (ff) at 85 C, missed
+     - 1.23 to 1.49 ns, the longest at ss_1v62_m40c and -40 C
      - 1.5 ns
      - all three, -40 and 85 C
      - step, extracted array
    * - Unit current and mid-code trim current settled after a 200 ns ramp
-     - 1.36 us (ff), 1.69 us (tt), 1.90 us (ss)
+     - 1.35 us (ff), 1.70 us (tt), 1.92 us (ss)
      - 2 us
      - all three
      - startup, extracted array
@@ -201,27 +202,28 @@ of revision 5637c04 unless the run column says otherwise.
      - all three, five samples each
      - calib, extracted array
    * - Calibrated unit error against the reference
-     - 0.12 to 0.21 % (tt), 0.05 to 0.13 % (ss), 0.59 to 0.96 % (ff),
-       missed at ff
+     - 0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss), 0.04 to 0.16 % (ff)
      - 0.25 %
      - all three, five samples each
      - calib, extracted array
    * - Unit error before trim
-     - 0.39 to 1.64 %
+     - 0.42 to 2.37 %
      - reported
      - all three, five samples each
      - calib, extracted array
    * - Decision noise, 3 sigma after majority and passes
-     - 0.085 % (tt), 0.121 % (ff)
+     - 0.071 % (ss), 0.090 % (tt), 0.125 % (ff)
      - 0.10 % budget
-     - tt, ff
-     - noise, signoff sim at revision 3ab26c9, first-cut bias, estimate
-       from .noise
+     - all three
+     - noise, signoff sim at revision 9449b5c, estimate from .noise
 
-The two plots below are from the first cut (revision 3ab26c9 and earlier) and
-have not been redrawn for this revision: the full-scale step at tt_1v80_27c
-with 85 C and the whole DAC on its 100-sample stream. The layout of the array
-is drawn by doc/layout_png.py.
+The plots below are drawn by doc/plots.py from the CI run of revision
+9449b5c: the full-scale step at tt_1v80_27c and 85 C on the extracted array,
+and the whole DAC on its 100-sample stream at tt_1v80_27c. The step is read
+through the ammeter in front of the 2 pF load, so it carries the capacitor's
+current, which trapezoidal integration at the 50 ps largest step makes
+alternate by about 1.4 LSB from point to point until the edge has passed
+(settling note). The layout of the array is drawn by doc/layout_png.py.
 
 .. image:: step.png
 .. image:: whole.png

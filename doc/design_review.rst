@@ -124,9 +124,8 @@ the item stands in signoff/pending.
      - A free-running 400 MHz clock makes calib 57,000 to 72,000 points.
      - Time one run first, end at the readout, idle cells as bare cells.
      - The timed calib run, recorded in the calibration timing note.
-     - Open. A sample takes about 32 minutes at tt on a loaded machine,
-       against 10 minutes (calibration timing note), listed in
-       signoff/pending.
+     - Open. A sample takes 22 minutes at tt on one thread, against 10
+       minutes (calibration timing note), listed in signoff/pending.
    * - R11
      - low
      - The search starts on a moving bias if IBIAS starts late.
@@ -134,8 +133,8 @@ the item stands in signoff/pending.
      - startup ramps the supplies and IBIAS over 200 ns with all 32 trim
        DACs and reads the unit current and a mid-code trim current.
      - Met. Both are within 0.05 % of the unit current of their final
-       values 1.60 us (tt), 1.84 us (ss) and 1.03 us (ff) after the ramp
-       (startup, signoff sim, this revision; locked row startup).
+       values 1.70 us (tt), 1.92 us (ss) and 1.35 us (ff) after the ramp
+       (startup, CI run of revision 9449b5c; locked row startup).
    * - C1
      - high
      - D registered on CLK_DAC, up to 0.55 ns after CLK, races data that
@@ -159,7 +158,7 @@ the item stands in signoff/pending.
        two kit inverter stages. The cell has 3 um bleeds and 6 um output
        cascodes. On the extracted array with its n-well sidewalls the step
        settles in 1.23 to 1.49 ns at every corner and both temperature ends,
-       1.49 ns at ss_1v62_m40c, -40 C (step, signoff sim at this revision;
+       1.49 ns at ss_1v62_m40c, -40 C (step, CI run of revision 9449b5c;
        settling note).
 
    * - Id
@@ -179,10 +178,11 @@ the item stands in signoff/pending.
        (startup_pumping note).
      - startup at every corner; trim_dac over five samples; calib at every
        corner.
-     - startup met (1.03 to 1.90 us against 2 us). calib at tt_1v80_27c:
-       trim_error_pct 0.162 and 0.194 % in two samples, 68.06 clocks
-       (calib, signoff sim --samples 2, run calib_WORK). CI renews both at
-       every corner.
+     - Met. startup 1.35 us (ff), 1.70 us (tt) and 1.92 us (ss) against
+       2 us. calib trim_error_pct 0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss)
+       and 0.04 to 0.16 % (ff) over five samples each, 68.06 clocks (CI run
+       of revision 9449b5c). The miss at ff that followed is in the note on
+       the calibration miss at ff_1v98_85c.
    * - D2
      - medium
      - The loaded code c0 + c1 + 1 is never compared, so the trim DAC's DNL
@@ -193,7 +193,7 @@ the item stands in signoff/pending.
      - Met. Worst DNL 0.11 to 0.23 LSB (tt), 0.14 to 0.29 (ss), 0.09 to
        0.19 (ff) over five samples each, and 0.08 to 0.32 LSB with a sigma
        of 0.058 LSB over 60 samples at tt (trim_dac, signoff sim --samples,
-       this revision).
+       revision 0247d2e).
    * - D3
      - high
      - The IBIAS pin sat 0.10 V above VSS at ss, -40 C, where no
@@ -203,8 +203,8 @@ the item stands in signoff/pending.
        replica closes through a follower so that its sink stays saturated
        (vbp_sink_triode note).
      - cell_op prints the pin voltage.
-     - Met. The pin sits at 0.78 V (ss), 0.73 V (tt) and 0.69 V (ff)
-       (cell_op, signoff sim --schematic, this revision).
+     - Met. The pin sits at 0.79 V (ss), 0.74 V (tt) and 0.70 V (ff)
+       (cell_op, signoff sim --schematic at revision 9449b5c).
    * - D4
      - low
      - M8 leaves saturation from 27 C up, so the parked common node
@@ -215,7 +215,7 @@ the item stands in signoff/pending.
      - Open. -0.012 V (tt), +0.18 V (ss) and -0.18 V (ff) against +0.05 V.
        The parked-current error it causes is -0.003 % (tt), -0.0003 % (ss)
        and -0.011 % (ff), inside the 0.02 % budget line (cell_op with the
-       drivers' own gate levels, this revision). Listed in signoff/pending.
+       drivers' own gate levels, revision 9449b5c). Listed in signoff/pending.
    * - D5
      - medium
      - The wells of M3 to M8 on the common node were missing from the
@@ -229,7 +229,7 @@ the item stands in signoff/pending.
      - step and zout at every corner on the extracted array with the
        sidewalls.
      - Met. zout 304 kohm at ff_1v98_85c (signoff run of
-       signoff/cell_array.toml, this revision). The sidewalls cost the step
+       signoff/cell_array.toml, CI run of revision 9449b5c). The sidewalls cost the step
        about 0.09 ns at ss_1v62_m40c, -40 C (settling note).
    * - D6
      - low
@@ -255,7 +255,8 @@ the item stands in signoff/pending.
      - At most 10 minutes a calib sample at tt, at most 75 minutes of CI.
      - The transient cost note and the calibration timing note.
      - Open. One sample takes 22 minutes at tt_1v80_27c (1,320 s on one
-       thread, calibration timing note). Looser truncation control saved up
+       thread, calibration timing note), and the CI run of revision 9449b5c
+       took 104.5 minutes. Looser truncation control saved up
        to 28 % of the iterations but moved the trim codes at ff and ss, and
        bypass moved the readouts, so neither was kept. The 1 ns d_cosim
        output delay and the comparator clock edges set most of the points.
@@ -283,15 +284,15 @@ the item stands in signoff/pending.
      - Segmented DAC with no internal ladder nodes, a 60 uA replica on VBP
        and start-up aids.
      - startup at every corner.
-     - Met (1.03 to 1.84 us).
+     - Met (1.35 to 1.92 us, CI run of revision 9449b5c).
    * - L2
      - high
      - The VBP sink is in triode at ss, 1.62 V, -40 C (VBP 0.10 V), so the
        unit current is 18 % low.
      - Replica closed through an lvt follower, sink on VBD.
      - cell_op, startup.
-     - Met. The unit current at mid code is 32.10 uA (ss), 32.45 uA (tt)
-       and 32.75 uA (ff) (cell_op, this revision).
+     - Met. The unit current at mid code is 32.07 uA (ss), 32.51 uA (tt)
+       and 32.90 uA (ff) (cell_op, signoff sim at revision 9449b5c).
    * - L3
      - high
      - The ladder's DNL at the 127 to 128 carry is +4 to +6.9 LSB with no
@@ -338,7 +339,7 @@ the item stands in signoff/pending.
      - Replica at 60 uA, MT of two fingers (17.1 uA into MD), start-up
        pull-up of VG, capacitors on the divider nodes.
      - startup at every corner.
-     - Met (1.03 to 1.84 us).
+     - Met (1.35 to 1.92 us, CI run of revision 9449b5c).
    * - S4
      - medium
      - Divider units of W 0.5 um, L 20 um give 0.50 to 0.59 LSB at 3 sigma

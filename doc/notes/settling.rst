@@ -236,7 +236,7 @@ driver's latch PMOS at W 2 um were applied to the unit cell, the drawn array
 and the driver. The same revision gives M8 its gate from GC (note on the
 calibration miss at ff_1v98_85c) and adds the n-well sidewalls to the
 extracted array, about 21.9 fF on each common node. The full bench on that
-array gave the figures below (step, signoff sim at this revision,
+array gave the figures below (step, signoff sim at revision 9449b5c, and the same in its CI run,
 2026-12-21).
 
 ======================  ==========  ==========

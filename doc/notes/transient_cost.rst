@@ -52,20 +52,25 @@ the DAC's steering lines. A step run then takes 2.9 GB and a calib sample
 5. Run times at this revision
 =============================
 
-The run times below are for one run on one core. The CI run of a clean clone
-of revision 5637c04 took 96 minutes on eight cores, against its 75-minute aim.
-The other figures come from signoff sim runs while the machine carried other
-work, so they are upper bounds. The CPU time of a calib run rises by about a
-quarter when the eight cores carry ten runs, so its iteration count (about
-91,000 at tt and ff) is the steadier measure.
+The run times below are for one run on one core, read from the run folders of
+the CI run of a clean clone of revision 9449b5c, which took 104.5 minutes on
+eight cores against its 75-minute aim (96 minutes at revision 5637c04). The
+calib and whole runs share the machine with seven others, so their times are
+upper bounds. The CPU time of a calib run rises by about a quarter when the
+eight cores carry ten runs, so its iteration count (about 91,000 at tt and ff)
+is the steadier measure.
 
 =============  =====================  ==========================================
 Bench          Time a run             Run
 =============  =====================  ==========================================
-calib          22 to 23 min, 1.2 GB   calib, tt and ff, sample 1, runs h2.sim.c8, c8_ff
-step           6 to 10 min            step, every corner, runs settle_CORNER_a2
-startup        4 min                  startup, every corner
-whole          about 45 min, 4.9 GB   whole, every corner, CI run of 5637c04
+calib          22 to 24 min, 1.2 GB   calib, every corner, CI run of 9449b5c
+step           3 to 4 min             step, each corner and temperature, CI run of 9449b5c
+startup        4 min                  startup, every corner, signoff sim
+whole          about 50 min, 4.9 GB   whole, every corner, CI run of 9449b5c
 zout           0.5 min                zout, every corner
 trim_dac       0.3 min                trim_dac, every corner
 =============  =====================  ==========================================
+
+The fifteen calib runs fill the eight cores for the first 48 minutes. The
+whole runs start only after the other benches have been handed out, at about
+50 minutes, and end the run.

@@ -73,7 +73,7 @@ Two changes were made.
   note) the difference became 181 to 184 fF, and the capacitor is 182 fF. The
   bus_cap bench, which keeps this measurement with the sense block attached,
   gives 273 and 272 fF (tt), 247 and 272 fF (ss), and 307 and 283 fF (ff) on
-  CALA and CALB (signoff sim at this revision).
+  CALA and CALB (signoff sim at revision 9449b5c).
 
 4. Results
 ==========
@@ -88,14 +88,18 @@ Version (run)               tt_1v80_27c    ss_1v62_m40c   ff_1v98_85c
 Before (calibdiag)          --             --             0.96, 0.59
 M8 gate on GC (m8g)         --             --             0.19, 0.15
 Gate and 156 fF (m8gx)      --             --             0.11, 0.08
-This revision (calib)       0.07, 0.07     0.07, 0.11     0.12, 0.05
+Final design (calib)        0.07, 0.07     0.07, 0.11     0.12, 0.05
 ==========================  =============  =============  =============
 
 The run before the fix and the last row used the extracted array, the m8g
 run the schematic array, and the m8gx run the extracted array with the gate
 change, a 156 fF capacitor on CALB and no sidewalls.
 
-The tt and ss runs of this revision had a 156 fF balance capacitor, the ff
-run the final 182 fF. In the run before the fix the four cells of a sample
+In the last row the tt and ss runs still had a 156 fF balance capacitor, and
+the ff run the final 182 fF. In the run before the fix the four cells of a sample
 sat 0.4 to 0.96 % below the reference, and after it their errors take both
 signs.
+
+The CI run of a clean clone of revision 9449b5c, five samples a corner, gave
+0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss) and 0.04 to 0.16 % (ff), so the
+row is met at every corner.

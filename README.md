@@ -28,24 +28,24 @@ with the comparator inputs swapped so that its offset cancels.
 ## 2. Results
 
 The table below holds the main figures. The cell array is drawn, so zout,
-step, startup and calib simulate its capacitance extraction, and every other
-block is the schematic with estimated wire loads. Unless a row says otherwise,
-the figures come from the CI run of a clean clone of revision 5637c04
-(2026-12-21).
+step, startup and calib simulate its capacitance extraction with the n-well
+sidewalls added, and every other block is the schematic with estimated wire
+loads. Unless a row says otherwise, the figures come from the CI run of a
+clean clone of revision 9449b5c (2026-12-21).
 
 | Figure | Value | Limit | Corners | Source |
 |---|---|---|---|---|
-| Settled output error, 100-sample stream, whole DAC | 0.094 LSB (ss), 0.109 LSB (tt), 0.274 LSB (ff) | 0.5 LSB | all three | whole, schematic with extracted array |
-| Power at 400 MS/s (the FSM in d_cosim draws none) | 5.48 mW (tt; 4.63 mW at ss, 6.49 mW at ff) | 8 mW | tt_1v80_27c | whole |
-| Unit-cell output impedance at 20 MHz | 388 kohm (ff), 608 kohm (tt), 749 kohm (ss) | 200 kohm min | all three | zout, extracted array |
-| Full-scale step settled to 0.5 LSB | 1.23 to 1.49 ns; 1.54 ns at tt and 85 C and 1.78 ns at ff and 85 C, missed | 1.5 ns | all three, -40 and 85 C | step, extracted array |
-| Bias and trim start-up after a 200 ns supply ramp | 1.36 us (ff), 1.69 us (tt), 1.90 us (ss) | 2 us | all three | startup, extracted array |
+| Settled output error, 100-sample stream, whole DAC | 0.093 LSB (ss), 0.109 LSB (tt), 0.275 LSB (ff) | 0.5 LSB | all three | whole, schematic with extracted array |
+| Power at 400 MS/s (the FSM in d_cosim draws none) | 6.17 mW (tt; 5.25 mW at ss, 7.26 mW at ff) | 8 mW | tt_1v80_27c | whole |
+| Unit-cell output impedance at 20 MHz | 304 kohm (ff), 496 kohm (tt), 631 kohm (ss) | 200 kohm min | all three | zout, extracted array |
+| Full-scale step settled to 0.5 LSB | 1.23 to 1.49 ns, the longest at ss and -40 C | 1.5 ns | all three, -40 and 85 C | step, extracted array |
+| Bias and trim start-up after a 200 ns supply ramp | 1.35 us (ff), 1.70 us (tt), 1.92 us (ss) | 2 us | all three | startup, extracted array |
 | Calibration clocks, reference and four units | 68.06 | 160 | all three, five mismatch samples each | calib, extracted array |
-| Calibrated unit error against the reference | 0.12 to 0.21 % (tt), 0.05 to 0.13 % (ss); 0.59 to 0.96 % (ff), missed | 0.25 % | all three, five mismatch samples each | calib, extracted array |
-| Unit error before trim, reported | 0.44 to 1.64 % | none | all three, five samples each | calib, extracted array |
+| Calibrated unit error against the reference | 0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss), 0.04 to 0.16 % (ff) | 0.25 % | all three, five mismatch samples each | calib, extracted array |
+| Unit error before trim, reported | 0.42 to 2.37 % | none | all three, five samples each | calib, extracted array |
 | Trim DAC worst DNL | 0.08 to 0.32 LSB over 60 samples (tt) | 0.5 LSB budget | tt_1v80_27c | trim_dac, `signoff sim --samples 60`, revision 0247d2e, schematic |
-| Unit current at mid code, output state | 32.10 uA (ss), 32.50 uA (tt), 32.75 uA (ff) | 32.26 uA nominal | all three | cell_op, `signoff sim --schematic`, revision 5637c04 |
-| IBIAS pin voltage | 0.69 V (ff) to 0.78 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, as above |
+| Recalibration step | 14 K, linear estimate from two samples | none | tt_1v80_27c | make recal on the working tree before revision 9449b5c (recalibration note) |
+| IBIAS pin voltage | 0.70 V (ff), 0.74 V (tt), 0.79 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, `signoff sim --schematic`, revision 9449b5c |
 
 The specification's rows that are not met yet and the parts not built yet
 (the real-number model and its benches, the logic bench, the stock flow) are
