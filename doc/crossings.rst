@@ -331,7 +331,7 @@ below VDDA at that crossing, so the cells keep about 50 mV to the knee.
 The unit cell, the driver and the array extraction changed after the runs
 above (wider bleeds and output cascodes, the latch PMOS at W 2 um, M8 gated
 by GC and the n-well sidewalls, settling note section 8). The step was run
-again at both hot crossings on that revision (signoff sim, 2026-12-21, runs
+again at both hot crossings on the tree committed as revision 9449b5c (signoff sim, 2026-12-21, runs
 build/signoff/caldac_cross.sim.step, one after the other). ss_cold is the
 sign-off point ss_1v62_m40c, -40 C, which gave 1.49 ns on the same revision.
 
@@ -349,7 +349,7 @@ build/signoff/caldac_cross.sim.cell_op). M8 is 0.19 V (ff_hot_low) and
 the output current by -0.023 % and -0.025 %, against -0.037 % and -0.029 %
 before the change and the 0.02 % budget line, so the misses of section 4.1
 are smaller but remain. The other blocks' benches were not run again at the
-crossings on this revision.
+crossings on revision 9449b5c.
 
 6. Limitations
 ==============

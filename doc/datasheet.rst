@@ -112,15 +112,16 @@ Each element is steered by a pair of NMOS switches, to the cell's trim node
 rises with the code. The source fingers carry the unit current plus the
 127 LSB that mid code sinks, and the reference cell's DAC is tied to mid code.
 The figures below are from the trim_dac bench on the bias block over five
-mismatch samples at each corner (signoff sim --samples 5, schematic).
+mismatch samples at each corner (signoff sim --samples 5, schematic,
+revision 9449b5c).
 
 ======================  ===================  ===================  ===================
 Figure                  ss_1v62_m40c         tt_1v80_27c          ff_1v98_85c
 ======================  ===================  ===================  ===================
-LSB                     15.35 to 15.89 nA    15.95 to 16.46 nA    16.39 to 16.88 nA
-Range (255 LSB)         3.91 to 4.05 uA      4.07 to 4.20 uA      4.18 to 4.30 uA
-Worst DNL               0.14 to 0.29 LSB     0.11 to 0.23 LSB     0.09 to 0.19 LSB
-Worst INL               0.24 to 0.37 LSB     0.19 to 0.30 LSB     0.17 to 0.27 LSB
+LSB                     15.42 to 15.84 nA    16.01 to 16.41 nA    16.44 to 16.83 nA
+Range (255 LSB)         3.93 to 4.04 uA      4.08 to 4.19 uA      4.19 to 4.29 uA
+Worst DNL               0.16 to 0.30 LSB     0.12 to 0.22 LSB     0.11 to 0.17 LSB
+Worst INL               0.22 to 0.34 LSB     0.16 to 0.26 LSB     0.13 to 0.22 LSB
 ======================  ===================  ===================  ===================
 
 The range is about 12.7 % of the unit current, or +-6.4 % about mid code,

@@ -190,10 +190,10 @@ the item stands in signoff/pending.
      - Seven unary elements and a binary divider of equal units, so every
        ratio is a count of equal devices. Systematic DNL at most 0.012 LSB.
      - trim_dac over five samples at each corner and 60 samples at tt.
-     - Met. Worst DNL 0.11 to 0.23 LSB (tt), 0.14 to 0.29 (ss), 0.09 to
-       0.19 (ff) over five samples each, and 0.08 to 0.32 LSB with a sigma
-       of 0.058 LSB over 60 samples at tt (trim_dac, signoff sim --samples,
-       revision 0247d2e).
+     - Met. Worst DNL 0.12 to 0.22 LSB (tt), 0.16 to 0.30 (ss), 0.11 to
+       0.17 (ff) over five samples each (trim_dac, signoff sim --samples 5,
+       revision 9449b5c), and 0.08 to 0.32 LSB with a sigma of 0.058 LSB
+       over 60 samples at tt (revision 0247d2e).
    * - D3
      - high
      - The IBIAS pin sat 0.10 V above VSS at ss, -40 C, where no
