@@ -5,7 +5,6 @@ calib: reference and four unit cells calibrated on transistors
 .include ../spice/unit_cell.spice
 .include ../spice/cell_array.spice
 .include ../spice/trim_dac.spice
-.include ../spice/trim_decoder.spice
 .include ../spice/driver.spice
 .include ../spice/clock_tree.spice
 .include ../spice/sense.spice
@@ -28,12 +27,22 @@ xtree VDDD VSS CLK CK0 CK1 CK2 CK3 CKR clock_tree
 * Calibration logic built for four units. Its image runs its own 400 MHz
 * clock on the sample clock's grid, and the CLK pin carries edges only around
 * the readout latches, because 400 MHz edges in the analog netlist cost most of
-* the run time. The parked drivers do nothing with the missing edges.
+* the run time. The parked drivers do nothing with the missing edges. The
+* image also decodes each trim code into its DAC's steering lines (Uk, Lj and
+* their complements, 0 to VDD), the function of the trim_decoder block, whose
+* static transistors would otherwise cost a sixth of every time point. The
+* transistor decoder is in the whole-DAC and trim_dac benches, and
+* tests/test_logic.py checks that both decode alike.
 xfsm VDDD VSS VSS RST_N CMP CAL_DONE HOLD SWAP CMPCLK PARK31 PARK0 PARK1 PARK2 PARK3
 + TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
 + TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
 + TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
-+ TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 cal_fsm_n4_bench
++ TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0
++ U0_0 U0N_0 U1_0 U1N_0 U2_0 U2N_0 U3_0 U3N_0 U4_0 U4N_0 U5_0 U5N_0 U6_0 U6N_0 L4_0 L4N_0 L3_0 L3N_0 L2_0 L2N_0 L1_0 L1N_0 L0_0 L0N_0
++ U0_1 U0N_1 U1_1 U1N_1 U2_1 U2N_1 U3_1 U3N_1 U4_1 U4N_1 U5_1 U5N_1 U6_1 U6N_1 L4_1 L4N_1 L3_1 L3N_1 L2_1 L2N_1 L1_1 L1N_1 L0_1 L0N_1
++ U0_2 U0N_2 U1_2 U1N_2 U2_2 U2N_2 U3_2 U3N_2 U4_2 U4N_2 U5_2 U5N_2 U6_2 U6N_2 L4_2 L4N_2 L3_2 L3N_2 L2_2 L2N_2 L1_2 L1N_2 L0_2 L0N_2
++ U0_3 U0N_3 U1_3 U1N_3 U2_3 U2N_3 U3_3 U3N_3 U4_3 U4N_3 U5_3 U5N_3 U6_3 U6N_3 L4_3 L4N_3 L3_3 L3N_3 L2_3 L2N_3 L1_3 L1N_3 L0_3 L0N_3
++ cal_fsm_n4_bench
 ccal CAL_DONE VSS 5f
 chold HOLD VSS 5f
 
@@ -44,18 +53,10 @@ xdriver2  VDDD VSS CK0 T2   PARK2  GP2  GN2  GC2  driver
 xdriver3  VDDD VSS CK0 T3   PARK3  GP3  GN3  GC3  driver
 xdriver31 VDDD VSS CK3 VDDD PARK31 GP31 GN31 GC31 driver
 
-* Trim decoders and DACs; the reference sits at mid code
-xdecode0 VDDA VSS TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
-+ U0_0 U0N_0 U1_0 U1N_0 U2_0 U2N_0 U3_0 U3N_0 U4_0 U4N_0 U5_0 U5N_0 U6_0 U6N_0 L4_0 L4N_0 L3_0 L3N_0 L2_0 L2N_0 L1_0 L1N_0 L0_0 L0N_0 trim_decoder
+* Trim DACs; the reference sits at mid code
 xtrim0 VDDA VSS VBP U0_0 U0N_0 U1_0 U1N_0 U2_0 U2N_0 U3_0 U3N_0 U4_0 U4N_0 U5_0 U5N_0 U6_0 U6N_0 L4_0 L4N_0 L3_0 L3N_0 L2_0 L2N_0 L1_0 L1N_0 L0_0 L0N_0 TR0 trim_dac
-xdecode1 VDDA VSS TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
-+ U0_1 U0N_1 U1_1 U1N_1 U2_1 U2N_1 U3_1 U3N_1 U4_1 U4N_1 U5_1 U5N_1 U6_1 U6N_1 L4_1 L4N_1 L3_1 L3N_1 L2_1 L2N_1 L1_1 L1N_1 L0_1 L0N_1 trim_decoder
 xtrim1 VDDA VSS VBP U0_1 U0N_1 U1_1 U1N_1 U2_1 U2N_1 U3_1 U3N_1 U4_1 U4N_1 U5_1 U5N_1 U6_1 U6N_1 L4_1 L4N_1 L3_1 L3N_1 L2_1 L2N_1 L1_1 L1N_1 L0_1 L0N_1 TR1 trim_dac
-xdecode2 VDDA VSS TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
-+ U0_2 U0N_2 U1_2 U1N_2 U2_2 U2N_2 U3_2 U3N_2 U4_2 U4N_2 U5_2 U5N_2 U6_2 U6N_2 L4_2 L4N_2 L3_2 L3N_2 L2_2 L2N_2 L1_2 L1N_2 L0_2 L0N_2 trim_decoder
 xtrim2 VDDA VSS VBP U0_2 U0N_2 U1_2 U1N_2 U2_2 U2N_2 U3_2 U3N_2 U4_2 U4N_2 U5_2 U5N_2 U6_2 U6N_2 L4_2 L4N_2 L3_2 L3N_2 L2_2 L2N_2 L1_2 L1N_2 L0_2 L0N_2 TR2 trim_dac
-xdecode3 VDDA VSS TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0
-+ U0_3 U0N_3 U1_3 U1N_3 U2_3 U2N_3 U3_3 U3N_3 U4_3 U4N_3 U5_3 U5N_3 U6_3 U6N_3 L4_3 L4N_3 L3_3 L3N_3 L2_3 L2N_3 L1_3 L1N_3 L0_3 L0N_3 trim_decoder
 xtrim3 VDDA VSS VBP U0_3 U0N_3 U1_3 U1N_3 U2_3 U2N_3 U3_3 U3N_3 U4_3 U4N_3 U5_3 U5N_3 U6_3 U6N_3 L4_3 L4N_3 L3_3 L3N_3 L2_3 L2N_3 L1_3 L1N_3 L0_3 L0N_3 TR3 trim_dac
 xtrim31 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA VSS VDDA TR31 trim_dac
 
@@ -83,7 +84,7 @@ rlr LOADR VSS 25
 clr LOADR VSS 2p
 rrn REFN VSS 25
 
-.tran 20p {t_stop} 0 1n
+.tran 20p {t_stop} 0 2.5n
 
 * Calibration clocks from reset release to done
 .meas tran t_release when v(RST_N)={vdd/2} rise=1

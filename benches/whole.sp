@@ -33,6 +33,10 @@ cln LOADN VSS 2p
 .meas tran analog_mw param='-1000*vdd*analog_current'
 
 .control
+* ngspice cuts trtol from 7 to 1 for the whole netlist once it holds an XSPICE
+* device (the FSM's d_cosim and its bridges). Those store no charge, so the
+* analog part keeps the default truncation control, as in calib.
+set xtrtol=7
 save i(vmp) i(vmn) i(vvdda) i(vvddd)
 run
 set wr_singlescale

@@ -16,6 +16,9 @@ OUT_DIR = pathlib.Path("build/recal")
 
 UNITS = 4
 BITS = 8
+# Steering lines of a trim DAC, in the trim_decoder block's port order
+STEERING = ["U0", "U0N", "U1", "U1N", "U2", "U2N", "U3", "U3N", "U4", "U4N", "U5", "U5N",
+            "U6", "U6N", "L4", "L4N", "L3", "L3N", "L2", "L2N", "L1", "L1N", "L0", "L0N"]
 READ_TEMPS = (27, -40, 85)
 LOGIC_THRESHOLD = 0.8
 
@@ -24,7 +27,7 @@ REFPARK_LEAD = 200
 REFPARK_TAIL = 50
 
 # Largest readout step, in ns. The readouts carry no d_cosim instance, so the
-# 1 ns floor of the calibration does not apply.
+# 2.5 ns floor of the calibration does not apply.
 READ_STEP = 5
 
 # Window measures of the calib deck, repeated in the control section
@@ -169,14 +172,25 @@ def build_deck(calib_lines, deck_dir, out_dir, stimulus):
 
     lines = list(calib_lines)
 
-    # Decoder inputs onto the hold lines
-    for unit in range(UNITS):
-        number, _ = find_card(lines, rf"xdecode{unit}\s", f"xdecode{unit} card")
-        first, count = re.subn(rf"\bTRIM{unit}_(\d)\b", rf"HTRIM{unit}_\1", lines[number])
-        if count != BITS:
-            raise RecalError(f"calib deck: xdecode{unit} takes {count} TRIM{unit} lines "
-                             f"on its first line, not {BITS}")
-        lines[number] = first
+    # The FSM image decodes its trim codes itself in the calib bench. Here its
+    # steering lines are left open, and transistor decoders read the hold
+    # lines instead.
+    number, _ = find_card(lines, r"xfsm\s", "xfsm card")
+    end = number + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    renamed = 0
+    for index in range(number, end):
+        lines[index], count = re.subn(r"\b((?:U\d|L\d)N?_\d)\b", r"FSM_\1", lines[index])
+        renamed += count
+    if renamed != UNITS * len(STEERING):
+        raise RecalError(f"calib deck: the xfsm card carries {renamed} steering lines, "
+                         f"not {UNITS * len(STEERING)}")
+    decoders = [f"xdecode{unit} VDDA VSS "
+                + " ".join(f"HTRIM{unit}_{bit}" for bit in reversed(range(BITS)))
+                + " " + " ".join(f"{line}_{unit}" for line in STEERING) + " trim_decoder"
+                for unit in range(UNITS)]
+    lines[end:end] = ["* Transistor decoders on the hold lines", *decoders]
 
     # Reference park through the window pulse as well as the FSM
     number, _ = find_card(lines, r"xdriver31\s", "xdriver31 card")
@@ -215,7 +229,7 @@ def build_deck(calib_lines, deck_dir, out_dir, stimulus):
         "* ==============================================================================",
         "* Held codes",
         "* ==============================================================================",
-        "* Each decoder reads its hold line, which follows the FSM until hold is set",
+        "* Each decoder reads its hold lines, which follow the FSM until hold is set",
         "* and then carries the code found by the calibration. libvvp runs once a",
         "* process, so after a reset the FSM only reports that it cannot be reused",
         "* and leaves its outputs low, the levels it has in reset. The readouts",

@@ -21,6 +21,17 @@ module cal_fsm_cosim #(
     output logic [NUNITS-1:0] trim_bit2,
     output logic [NUNITS-1:0] trim_bit1,
     output logic [NUNITS-1:0] trim_bit0
+`ifdef DECODED_TRIM
+    ,
+    // Steering lines of each trim DAC, the function of the trim_decoder
+    // block: Uj is high when trim[7:5] > j, Lj follows trim[j], each with its
+    // complement. Only the calibration bench takes them, in place of four
+    // transistor decoders whose static levels cost device evaluations at
+    // every time point.
+    output logic [NUNITS-1:0] u0, u0n, u1, u1n, u2, u2n, u3, u3n,
+    output logic [NUNITS-1:0] u4, u4n, u5, u5n, u6, u6n,
+    output logic [NUNITS-1:0] l4, l4n, l3, l3n, l2, l2n, l1, l1n, l0, l0n
+`endif
 );
 
     logic [NUNITS-1:0][7:0] trim;
@@ -76,6 +87,35 @@ module cal_fsm_cosim #(
         assign trim_bit1[k] = trim[k][1];
         assign trim_bit0[k] = trim[k][0];
     end
+
+`ifdef DECODED_TRIM
+    for (genvar k = 0; k < NUNITS; k++) begin : lines
+        assign u0[k] = trim[k][7:5] > 3'd0;
+        assign u1[k] = trim[k][7:5] > 3'd1;
+        assign u2[k] = trim[k][7:5] > 3'd2;
+        assign u3[k] = trim[k][7:5] > 3'd3;
+        assign u4[k] = trim[k][7:5] > 3'd4;
+        assign u5[k] = trim[k][7:5] > 3'd5;
+        assign u6[k] = trim[k][7:5] > 3'd6;
+        assign l4[k] = trim[k][4];
+        assign l3[k] = trim[k][3];
+        assign l2[k] = trim[k][2];
+        assign l1[k] = trim[k][1];
+        assign l0[k] = trim[k][0];
+    end
+    assign u0n = ~u0;
+    assign u1n = ~u1;
+    assign u2n = ~u2;
+    assign u3n = ~u3;
+    assign u4n = ~u4;
+    assign u5n = ~u5;
+    assign u6n = ~u6;
+    assign l4n = ~l4;
+    assign l3n = ~l3;
+    assign l2n = ~l2;
+    assign l1n = ~l1;
+    assign l0n = ~l0;
+`endif
 
     // Range report
     always @(posedge fsm.gclk)

@@ -53,16 +53,18 @@ $(LOGIC_BUILD)/cal_fsm_n%.vvp: $(COSIM_SOURCES) | $(LOGIC_BUILD)
 $(LOGIC_BUILD)/cal_fsm_n%.spice: rtl/cosim_netlist.py | $(LOGIC_BUILD)
 	python3 rtl/cosim_netlist.py --units $* --output $@
 
-# Four units on the bench's own clock, for benches/calib.sp. Its outputs come
-# 1 ns late, as long as the bench's largest time step: d_cosim then never cuts
-# a step that ngspice may still reject, which Icarus can't undo.
+# Four units on the bench's own clock, for benches/calib.sp, with the trim DAC
+# steering lines decoded in the image. Its outputs come 2.5 ns late, as long
+# as the bench's largest time step: d_cosim then never cuts a step that ngspice
+# may still reject, which Icarus can't undo. The comparator still has 5 ns from
+# CMPCLK rising to the sample (calibration timing note).
 $(LOGIC_BUILD)/cal_fsm_n4_bench.vvp: $(COSIM_SOURCES) | $(LOGIC_BUILD)
-	iverilog $(IVERILOG_FLAGS) -DBENCH_CLOCK=$(BENCH_CLOCK) -s cal_fsm_cosim -P cal_fsm_cosim.NUNITS=4 -o $@ \
+	iverilog $(IVERILOG_FLAGS) -DBENCH_CLOCK=$(BENCH_CLOCK) -DDECODED_TRIM -s cal_fsm_cosim -P cal_fsm_cosim.NUNITS=4 -o $@ \
 	    $(COSIM_SOURCES) $(KIT_MODELS) 2> $@.log || { cat $@.log >&2; exit 1; }
 	@! grep -v "UNIT_DELAY\|^\s*$$" $@.log | grep -i "error" >&2
 
 $(LOGIC_BUILD)/cal_fsm_n4_bench.spice: rtl/cosim_netlist.py | $(LOGIC_BUILD)
-	python3 rtl/cosim_netlist.py --units 4 --name cal_fsm_n4_bench --delay 1n --output $@
+	python3 rtl/cosim_netlist.py --units 4 --name cal_fsm_n4_bench --delay 2.5n --decoded --output $@
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

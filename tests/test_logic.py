@@ -30,8 +30,8 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Bench runner
 # ------------------------------------------------------------------------------
-def compile_bench(image, top, sources, parameters=(), models=()):
-    command = ["iverilog", *IVERILOG_FLAGS, "-s", top, "-o", str(image)]
+def compile_bench(image, top, sources, parameters=(), models=(), defines=()):
+    command = ["iverilog", *IVERILOG_FLAGS, *(f"-D{name}" for name in defines), "-s", top, "-o", str(image)]
     command += [f"-P{top}.{name}={value}" for name, value in parameters]
     command += [str(ROOT / source) for source in sources] + list(models)
     result = subprocess.run(command, capture_output=True, text=True)
@@ -182,6 +182,74 @@ def test_decoder_gates_truth_table_and_hold(tmp_path):
     _, figures = run_bench(image)
     assert figures["checked"] == 65
     assert figures["failures"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Steering lines of the calibration bench's image against the transistor decoder
+# ------------------------------------------------------------------------------
+DECODED = ["U0", "U0N", "U1", "U1N", "U2", "U2N", "U3", "U3N", "U4", "U4N", "U5", "U5N",
+           "U6", "U6N", "L4", "L4N", "L3", "L3N", "L2", "L2N", "L1", "L1N", "L0", "L0N"]
+# Every upper code, each with both levels of every binary bit
+DECODER_CODES = [(upper << 5) | (0b10101 if upper % 2 else 0b01010) for upper in range(8)] + [0, 255]
+
+
+def image_lines(tmp_path):
+    image = compile_bench(tmp_path / "decoded.vvp", "decoded_trim_tb",
+                          ["tb/decoded_trim_tb.sv", "rtl/cal_fsm_cosim.sv", "rtl/cal_fsm.sv"],
+                          models=KIT_MODELS, defines=["DECODED_TRIM"])
+    text, _ = run_bench(image)
+    lines = {int(code): bits for code, bits in re.findall(r"^code (\d+) lines ([01]{24})$", text, re.M)}
+    if sorted(lines) != list(range(256)):
+        raise BenchError(f"decoded_trim_tb printed {len(lines)} of 256 codes")
+    return lines
+
+
+def transistor_lines(tmp_path, codes):
+    """Logic level of each steering line of spice/trim_decoder.spice at tt, 1.8 V."""
+    library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if shutil.which("ngspice") is None or not library.is_file():
+        raise BenchError(f"ngspice or the kit's model library {library} is missing")
+    bits = [f"B{bit}" for bit in range(7, -1, -1)]
+    deck = ["trim_decoder at static codes", f".lib {library} tt",
+            f".include {ROOT / 'spice' / 'trim_decoder.spice'}", "vvdda VDDA 0 1.8"]
+    deck += [f"v{bit.lower()} {bit} 0 0" for bit in bits]
+    deck += ["xdec VDDA 0 " + " ".join(bits + DECODED) + " trim_decoder", ".control"]
+    for code in codes:
+        deck += [f"alter v{bit.lower()} dc={1.8 if code >> (7 - k) & 1 else 0}" for k, bit in enumerate(bits)]
+        deck += ["op", f"echo code {code}", "print " + " ".join(f"v({line})" for line in DECODED)]
+    deck += ["quit", ".endc", ".end"]
+    (tmp_path / "decoder.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "decoder.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300)
+    found, code = {}, None
+    for line in result.stdout.splitlines():
+        if match := re.match(r"^code (\d+)$", line.strip()):
+            code = int(match.group(1))
+            found[code] = {}
+        elif match := re.match(r"^v\((\w+)\) = (\S+)$", line.strip()):
+            found[code][match.group(1).upper()] = float(match.group(2))
+    if result.returncode != 0 or sorted(found) != sorted(codes) or any(len(v) != 24 for v in found.values()):
+        raise BenchError(f"ngspice did not print every line of every code (exit {result.returncode}):\n"
+                         f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    levels = {}
+    for code, volts in found.items():
+        if any(0.2 < value < 1.6 for value in volts.values()):
+            raise BenchError(f"code {code}: a steering line sits between the rails: {volts}")
+        levels[code] = "".join("1" if volts[line] > 0.9 else "0" for line in DECODED)
+    return levels
+
+
+def test_bench_image_decodes_like_the_transistor_decoder(tmp_path):
+    image = image_lines(tmp_path)
+    for code in range(256):
+        upper, lower = code >> 5, code & 31
+        expected = "".join(f"{int(upper > k)}{int(upper <= k)}" for k in range(7))
+        expected += "".join(f"{lower >> bit & 1}{1 - (lower >> bit & 1)}" for bit in range(4, -1, -1))
+        assert image[code] == expected, f"code {code}"
+    transistors = transistor_lines(tmp_path, DECODER_CODES)
+    for code in DECODER_CODES:
+        assert transistors[code] == image[code], f"code {code}: transistors {transistors[code]}, image {image[code]}"
 
 
 # ------------------------------------------------------------------------------

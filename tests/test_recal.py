@@ -60,6 +60,10 @@ def test_deck_holds_codes_and_reads_each_temperature(project, capsys):
     for unit in range(4):
         decoder = re.search(rf"^xdecode{unit} .*$", deck, re.MULTILINE).group(0)
         assert decoder.split()[3:11] == [f"HTRIM{unit}_{bit}" for bit in range(7, -1, -1)]
+        assert decoder.split()[11:13] == [f"U0_{unit}", f"U0N_{unit}"]
+        assert decoder.split()[-1] == "trim_decoder"
+    fsm = deck[deck.index("\nxfsm "):deck.index("\n* Transistor decoders")]
+    assert fsm.count("FSM_") == 96 and not re.search(r"[ +]U0_0\b", fsm)
     assert re.search(r"^xdriver31 \S+ \S+ \S+ \S+ HPARK31 ", deck, re.MULTILINE)
     assert re.search(r"^xfsm .* PARK31 ", deck, re.MULTILINE)
 
@@ -130,7 +134,7 @@ def test_stimulus_without_windows(project, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("calib:", "step:", "title line"),
-    ("xdecode2 VDDA VSS TRIM2_7", "xdecode2 VDDA VSS VSS", "xdecode2 takes 7 TRIM2 lines"),
+    ("U0N_2 U1_2", "U0N_2 X1_2", "carries 95 steering lines"),
     (".meas tran ref3_post ", ".meas tran ref3_late ", "ref3_post"),
     ("from={t_post1_from}", "from={t_post1_start}", "t_post1_start"),
 ])

@@ -6,17 +6,20 @@ Note: run time of the calib bench
 ======================
 
 The calibration bench simulates the reference and four unit cells with their
-drivers, trim decoders and DACs, bias, sense resistors, comparator and the
-calibration FSM in d_cosim, from a supply ramp through 68 calibration clocks
-to the readout, 8.5 us in all. The FSM image runs its own 400 MHz clock, so
-the analog CLK pin carries edges only where the drivers latch a readout code.
-CI runs fifteen samples of it, and the design review (finding D8) allows
-10 minutes a sample at tt_1v80_27c.
+drivers, trim DACs, bias, sense resistors, comparator and the calibration FSM
+in d_cosim, from a supply ramp through 68 calibration clocks to the readout,
+8.5 us in all. The FSM image runs its own 400 MHz clock, so the analog CLK
+pin carries edges only where the drivers latch a readout code. Since version
+15 (section 3) the image also decodes each trim code into its DAC's steering
+lines, the function of the trim_decoder block, and its outputs come 2.5 ns
+late. CI runs fifteen samples of it, and the design review (finding D8)
+allows 10 minutes a sample at tt_1v80_27c.
 
 2. Where the time goes
 ======================
 
-A time point costs about 3.5 Newton iterations. An iteration of this netlist
+Sections 2 and 4 describe version 8. A time point costs about 3.5 Newton
+iterations. An iteration of this netlist
 (8,546 equations) takes 14.5 ms of CPU time on one thread while the machine
 carries a load of 4 to 5, and about 18 ms at a load of 10. Device evaluation
 takes 71 % of it and the KLU factorization 12 %. The table below counts the
@@ -41,7 +44,7 @@ per-iteration cost is fixed to within a few percent.
 
 The largest time step is 1 ns, the output delay of the FSM image, so no part
 of the run takes fewer than 1,000 points a microsecond. The table below
-splits the accepted points of the present bench (version 8 in section 3) by
+splits the accepted points of version 8 (section 3) by
 phase, at tt_1v80_27c, sample 1.
 
 ==================================================  ======  =============
@@ -169,7 +172,34 @@ analysis.
      - 11.5 min (690 s), 47,681 iterations, 10,916 points. The trim codes
        moved by up to 26 LSB at tt and trim_error_pct rose from 0.158 % to
        1.280 %. Rejected
-     - None. Version 8 stays
+     - None then. Later the output delay of the image
+   * - 14
+     - Version 8 with the image's outputs 2.5 ns late and a largest step of
+       2.5 ns (``signoff sim`` of bench c14a, run folder v14.sim.c14a, three
+       corners, two samples each, at a load of 8)
+     - 1,309 to 1,359 s a sample against 1,377 to 1,489 s in the CI run of
+       9449b5c, about 8 % less. 21 of the 24 trim codes unchanged, one moved
+       by 1 LSB (tt, sample 2) and one by 2 LSB (ff, sample 1), trim_error
+       within 0.02 % of CI's (section 5)
+     - Trim decoding in the image
+   * - 15
+     - Version 14 with each trim code decoded in the image into its DAC's
+       steering lines, and no transistor decoder (the present bench; signoff
+       sim of calib, run folder caldac.sim.calib, three corners, two samples
+       each, at a load of 6)
+     - 940 to 1,011 s a sample, about 26 % less than version 14. Every row
+       met, but with 272 transistors fewer the mismatch draws of every later
+       device change, so each sample is a new mismatch case (section 5)
+     - The same-mismatch check, version 16
+   * - 16
+     - Version 15 with the four transistor decoders put back on the TRIM
+       lines, their outputs left open, so that every device draws the
+       mismatch of version 14 (bench c16, run folder v16.sim.c16, three
+       corners, two samples each, at a load of 6)
+     - 1,125 to 1,165 s a sample, so the decoders cost 15 % of a run. 23 of
+       the 24 trim codes equal version 14's and one moved by 1 LSB (section
+       5). Version 15 kept
+     - None yet
 
 ngspice cuts trtol to 1 for the whole netlist as soon as it holds an XSPICE
 device, and the deck sets ``xtrtol`` back to the default of 7 because the
@@ -247,7 +277,58 @@ integration of the latch and its kickback can also differ between the three
 firings 10 ns apart that the majority combines, so this belongs with the trim
 error at ff.
 
-5. Cost in CI
+5. Versions 14 to 16
+====================
+
+Version 14 raised the output delay of the FSM image from 1 ns to 2.5 ns, and
+with it the largest time step. Every output of the image moves by the same
+delay, so the schedule among them is unchanged. The comparator's time from
+the CMPCLK edge to the FSM's sample of CMP falls from 6.5 ns to 5 ns, still
+several times its decision time at ss, -40 C, and the calibration clocks
+read 68.078 in place of 68.059 because CAL_DONE comes 1.5 ns later.
+
+Version 15 moved the trim decoding into the image (``DECODED_TRIM`` in
+rtl/cal_fsm_cosim.sv, bridged by ``rtl/cosim_netlist.py --decoded``). Its
+steering lines swing 0 to VDD as the decoder's swing VSS to VDDA, and
+tests/test_logic.py compares them with the transistor decoder at ten codes
+(every upper code, each binary bit at both levels) and with the decoder's
+equations at all 256. The transistor decoder stays in the whole-DAC and
+trim_dac benches.
+
+Removing 272 transistors changes the mismatch that the seed gives every
+device after them, so version 15's samples are new mismatch cases and cannot
+be compared one to one. Version 16 keeps the decoders in the netlist with
+open outputs, which restores version 14's draws. The table below compares
+the two at each sample; errors are in percent.
+
+=====================  ===================  ===================  ==================
+Corner, sample         Codes, v14           Codes, v16           trim_error v14/v16
+=====================  ===================  ===================  ==================
+tt_1v80_27c, 1         131 131 100 124      131 131 100 124      0.0708 / 0.0708
+tt_1v80_27c, 2         126 125 138 128      126 125 137 128      0.0749 / 0.0748
+ss_1v62_m40c, 1        131 131 98 124       131 131 98 124       0.0695 / 0.0695
+ss_1v62_m40c, 2        128 122 138 128      128 122 138 128      0.1103 / 0.1102
+ff_1v98_85c, 1         128 128 105 121      128 128 105 121      0.1420 / 0.1421
+ff_1v98_85c, 2         127 124 136 127      127 124 136 127      0.0449 / 0.0448
+=====================  ===================  ===================  ==================
+
+Where the codes agree, the post-trim errors agree to 2e-6 (0.0002 %). The one
+code that moved (cell 2 at tt, sample 2) is back at version 8's 137; it moved
+to 138 in version 14. The pre-trim spread moved by up to 0.024 % (1.301 % to
+1.277 % at tt, sample 1): the pre-trim windows (1.2 to 1.8 us) fall in the
+last approach of the bias start-up (1.35 to 1.92 us by the startup row), and
+the image holds the steering lines at VDD from the start while the
+transistor decoder's follow the 200 ns supply ramp. The settled post-trim
+readouts do not see this.
+
+Against version 8, versions 14 to 16 moved 3 of 24 codes by 1 or 2 LSB. The
+decisions that set those codes are taken at a balance within a trim step,
+where any change of the time-point sequence tips them, and 2 LSB (0.1 % of a
+unit) lies inside the comparator's 3-sigma decision noise at ff (0.125 %,
+noise bench), which the transient runs do not include. No tolerance was
+loosened: reltol, vntol, abstol and trtol are those of version 8.
+
+6. Cost in CI
 =============
 
 CI runs fifteen calib samples, three whole-DAC runs, six step runs and the

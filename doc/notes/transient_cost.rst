@@ -74,3 +74,46 @@ trim_dac       0.3 min                trim_dac, every corner
 The fifteen calib runs fill the eight cores for the first 48 minutes. The
 whole runs start only after the other benches have been handed out, at about
 50 minutes, and end the run.
+
+6. Truncation control of the whole-DAC bench
+============================================
+
+The whole-DAC deck holds the FSM's d_cosim instance (in reset) and its
+bridges, and ngspice cuts trtol from 7 to 1 for the whole netlist as soon as
+it holds an XSPICE device (its log says "Reducing trtol to 1 for xspice 'A'
+devices"). The calib deck had set it back with ``set xtrtol=7`` since its
+version 7 (calibration timing note), and the whole deck had not. Of the
+benches, only these two hold an XSPICE device.
+
+Two versions of the whole deck were run at all three corners with
+``signoff sim`` while calib runs shared the machine (a load of 6 to 8),
+against the CI run of revision 9449b5c, whose eight cores carried eight runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Version
+     - Points and time (tt, ss, ff)
+     - error_lsb (tt, ss, ff)
+     - Outcome
+   * - CI run of 9449b5c, trtol 1
+     - 10,039, 9,965, 9,805 points; 3,119, 3,282, 3,102 s
+     - 0.10861, 0.09280, 0.27491
+     - Reference
+   * - ``set xtrtol=7`` (run folder caldac.sim.whole)
+     - 5,588, 5,241, 5,679 points; 1,901, 2,029, 1,897 s
+     - 0.10834, 0.09290, 0.27528
+     - Kept. Every figure within 0.0004 LSB and power within 0.005 mW; the
+       differential output of the two tt runs differs by at most 35 uA, only
+       inside the switching transients
+   * - ``set xtrtol=7`` and ``.option bypass=1`` (run folder v14.sim.w14)
+     - 5,592, 5,242, 5,675 points; 1,505, 1,562, 1,497 s
+     - 0.11324, 0.13264, 0.19424
+     - Rejected. Bypass moved error_lsb by up to 0.08 LSB and the offset by
+       0.005 LSB, as it moved the calib readouts in version 9 of the
+       calibration timing note
+
+The whole bench keeps the default truncation control, which takes 44 % of its
+points and 39 % of its time away, and the conversion figures stay where they
+were.

@@ -66,7 +66,7 @@ make test     # builds from source and runs the unit tests
 
 Both install the Debian and PyPI packages the project uses first
 (libopenblas-dev, numpy, scipy, pytest, pydsm, klayout and matplotlib).
-`make whole` takes about an hour on one core and 5 GB of memory. `make layout`
+`make whole` takes about half an hour on one core and 5 GB of memory. `make layout`
 draws the cell array into build/layout, and `make extracted` writes the
 array's extraction with its n-well sidewalls, which the benches simulate.
 `make recal` calibrates at tt_1v80_27c and reads the held trim at -40 C and
