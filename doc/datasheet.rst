@@ -157,8 +157,11 @@ their final values within 1.92 us at every corner (startup, section 6).
 
 The cell array is drawn, so the zout, step, startup and calib benches simulate
 its capacitance extraction with the n-well sidewalls added, and every other
-block is the schematic with estimated wire loads. The figures below come from
-the CI run of a clean clone of revision 9449b5c unless the run column says
+block is the schematic with estimated wire loads. The calibration FSM runs as
+a d_cosim image of its RTL in calib and whole, and in calib the image also
+decodes the trim codes, whose transistor decoder the whole and trim_dac
+benches hold. The figures below come from
+the CI run of a clean clone of revision 7ac4177 unless the run column says
 otherwise.
 
 .. list-table::
@@ -176,7 +179,7 @@ otherwise.
      - all three
      - whole
    * - Power at 400 MS/s (the FSM in d_cosim draws none)
-     - 6.17 mW (tt; 5.25 mW at ss, 7.26 mW at ff)
+     - 6.17 mW (tt; 5.25 mW at ss, 7.27 mW at ff)
      - 8 mW
      - tt_1v80_27c
      - whole
@@ -198,17 +201,17 @@ otherwise.
      - all three
      - startup, extracted array
    * - Calibration clocks, reference and four units
-     - 68.06
+     - 68.08
      - 160
      - all three, five samples each
      - calib, extracted array
    * - Calibrated unit error against the reference
-     - 0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss), 0.04 to 0.16 % (ff)
+     - 0.05 to 0.13 % (tt), 0.06 to 0.18 % (ss), 0.04 to 0.19 % (ff)
      - 0.25 %
      - all three, five samples each
      - calib, extracted array
    * - Unit error before trim
-     - 0.42 to 2.37 %
+     - 0.68 to 1.34 %
      - reported
      - all three, five samples each
      - calib, extracted array

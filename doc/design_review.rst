@@ -124,8 +124,9 @@ the item stands in signoff/pending.
      - A free-running 400 MHz clock makes calib 57,000 to 72,000 points.
      - Time one run first, end at the readout, idle cells as bare cells.
      - The timed calib run, recorded in the calibration timing note.
-     - Open. A sample takes 22 minutes at tt on one thread, against 10
-       minutes (calibration timing note), listed in signoff/pending.
+     - Open. A sample takes 15.3 to 15.7 minutes at tt in the CI run of
+       revision 7ac4177, against 10 minutes (calibration timing note),
+       listed in signoff/pending.
    * - R11
      - low
      - The search starts on a moving bias if IBIAS starts late.
@@ -179,10 +180,11 @@ the item stands in signoff/pending.
      - startup at every corner; trim_dac over five samples; calib at every
        corner.
      - Met. startup 1.35 us (ff), 1.70 us (tt) and 1.92 us (ss) against
-       2 us. calib trim_error_pct 0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss)
-       and 0.04 to 0.16 % (ff) over five samples each, 68.06 clocks (CI run
-       of revision 9449b5c). The miss at ff that followed is in the note on
-       the calibration miss at ff_1v98_85c.
+       2 us. calib trim_error_pct 0.05 to 0.13 % (tt), 0.06 to 0.18 % (ss)
+       and 0.04 to 0.19 % (ff) over five samples each, 68.08 clocks (CI run
+       of revision 7ac4177, whose samples are new mismatch cases, section 5
+       of the calibration timing note). The miss at ff that followed is in
+       the note on the calibration miss at ff_1v98_85c.
    * - D2
      - medium
      - The loaded code c0 + c1 + 1 is never compared, so the trim DAC's DNL
@@ -254,13 +256,18 @@ the item stands in signoff/pending.
      - CI took 73 minutes, 20 minutes a calib sample.
      - At most 10 minutes a calib sample at tt, at most 75 minutes of CI.
      - The transient cost note and the calibration timing note.
-     - Open. One sample takes 22 minutes at tt_1v80_27c (1,320 s on one
-       thread, calibration timing note), and the CI run of revision 9449b5c
-       took 104.5 minutes. Looser truncation control saved up
-       to 28 % of the iterations but moved the trim codes at ff and ss, and
-       bypass moved the readouts, so neither was kept. The 1 ns d_cosim
-       output delay and the comparator clock edges set most of the points.
-       Listed in signoff/pending.
+     - CI met, calib sample open. The CI run of a clean clone of revision
+       7ac4177 took 61.7 minutes on eight cores (104.5 at revision 9449b5c):
+       the whole bench keeps the default truncation control, 44 % fewer
+       points with its figures within 0.0004 LSB (transient cost note), and
+       calib decodes the trim codes in the FSM image with a 2.5 ns output
+       delay (versions 14 to 16 of the calibration timing note; a
+       same-mismatch run kept 23 of 24 codes). A calib sample still takes
+       15.3 to 15.7 minutes at tt_1v80_27c in that run against 10. Looser
+       truncation control moved the trim codes at ff and ss, and bypass moved
+       the readouts and the whole DAC's error, so neither was kept. The
+       comparator clock edges set most of the remaining points. The sample
+       time is listed in signoff/pending.
    * - D9
      - medium
      - The spread before trim read 3 to 398 %, because drivers sat in their
@@ -270,7 +277,9 @@ the item stands in signoff/pending.
      - calib at every corner; tests/test_stimulus.py checks the latch edges.
      - Met at tt_1v80_27c: base_shift_cells 5.6e-5 and 5.9e-5, spread
        0.997 % and 0.279 % in two samples (calib, signoff sim --samples 2,
-       run calib_WORK). CI renews the figure at every corner.
+       run calib_WORK). In the CI run of revision 7ac4177 base_shift_cells
+       stays between 1.1e-5 and 8.6e-5 and the spread is 0.68 to 1.34 % over
+       the fifteen samples.
 
    * - Id
      - Severity

@@ -332,15 +332,16 @@ loosened: reltol, vntol, abstol and trtol are those of version 8.
 =============
 
 CI runs fifteen calib samples, three whole-DAC runs, six step runs and the
-short benches. The CI run of revision 5637c04 on a clean clone took 96
-minutes on eight cores, with the calib samples at about 24 minutes each.
-Version 8 stays, so CI keeps its 92 to 96 minutes, of which the fifteen
-calib samples at 22 to 23 CPU minutes make about 340 core-minutes. trtol 20
-and 50 would have saved about 4 and 6 minutes a sample, 8 to 12 minutes of
-CI on eight cores, and neither reaches 10 minutes a sample.
+short benches. The CI run of revision 9449b5c, with version 8, took 104.5
+minutes on eight cores, the calib samples 22 to 24 minutes each (1,377 to
+1,489 s). The CI run of revision 7ac4177, with version 15 and the whole
+bench at the default truncation control (transient cost note, section 6),
+took 61.7 minutes, the calib samples 876 to 941 s each (919 to 939 s at
+tt_1v80_27c). That is within the 75 minutes of finding D8, but a sample
+still takes about 15 minutes against 10.
 
-The 1 ns floor alone costs about 8,500 points, 23,000 iterations or 5.5
-minutes, and the CMPCLK edges cost the rest. A run of 10 minutes at tt needs
-either a larger step in the spans where the FSM is in reset or done, which
-the 1 ns d_cosim output delay built in ``rtl/logic.mk`` forbids for the whole
-run, or fewer edges of the comparator clock on transistors.
+What is left is mostly the comparator: every CMPCLK edge costs about 33
+points, six edges a calibration clock, and the FSM's schedule sets them. A
+run of 10 minutes at tt needs fewer firings on transistors, or a larger step
+in the spans where the FSM is in reset or done, which the d_cosim output
+delay bounds for the whole run.

@@ -18,7 +18,11 @@ generated deck is the calib deck with three changes:
 
 - Each trim decoder reads a hold line (HTRIMk_b). A behavioural source
   passes the FSM's trim line while the parameter hold is 0, and drives the
-  held code's bit at VDDD level once hold is 1.
+  held code's bit at VDDD level once hold is 1. Since revision 7ac4177 the
+  calib bench takes its steering lines from the FSM image, so the generator
+  leaves the image's lines open and puts four transistor decoders on the
+  hold lines (tests/test_recal.py checks the deck). No recal run has been
+  made on that revision.
 - The reference driver parks on either PARK31 or a pulse from 3.8 us to
   4.1 us around the bleed window of calib. During the calibration the FSM
   parks the reference there anyway, so the pulse changes nothing in it.

@@ -53,27 +53,29 @@ the DAC's steering lines. A step run then takes 2.9 GB and a calib sample
 =============================
 
 The run times below are for one run on one core, read from the run folders of
-the CI run of a clean clone of revision 9449b5c, which took 104.5 minutes on
-eight cores against its 75-minute aim (96 minutes at revision 5637c04). The
-calib and whole runs share the machine with seven others, so their times are
-upper bounds. The CPU time of a calib run rises by about a quarter when the
-eight cores carry ten runs, so its iteration count (about 91,000 at tt and ff)
-is the steadier measure.
+the CI run of a clean clone of revision 7ac4177, which took 61.7 minutes on
+eight cores against its 75-minute aim (104.5 minutes at revision 9449b5c and
+96 minutes at revision 5637c04). The calib and whole runs share the machine
+with up to seven others, so their times are upper bounds.
 
 =============  =====================  ==========================================
 Bench          Time a run             Run
 =============  =====================  ==========================================
-calib          22 to 24 min, 1.2 GB   calib, every corner, CI run of 9449b5c
-step           3 to 4 min             step, each corner and temperature, CI run of 9449b5c
-startup        4 min                  startup, every corner, signoff sim
-whole          about 50 min, 4.9 GB   whole, every corner, CI run of 9449b5c
-zout           0.5 min                zout, every corner
-trim_dac       0.3 min                trim_dac, every corner
+calib          14.6 to 15.7 min,      calib, every corner, five samples each,
+               1.2 GB                 CI run of 7ac4177
+step           2.7 to 3.8 min         step, each corner and temperature, CI run
+                                      of 7ac4177
+startup        0.7 min                startup, every corner, CI run of 7ac4177
+whole          27 to 29 min, 4.9 GB   whole, every corner, CI run of 7ac4177
+zout           0.4 min                zout, every corner, CI run of 7ac4177
+trim_dac       0.3 min                trim_dac, every corner, signoff sim
 =============  =====================  ==========================================
 
-The fifteen calib runs fill the eight cores for the first 48 minutes. The
-whole runs start only after the other benches have been handed out, at about
-50 minutes, and end the run.
+The fifteen calib runs fill the eight cores for the first 31 minutes, in two
+waves of 15 minutes. The zout, step and startup runs take the eighth core of
+the second wave. signoff hands out the whole runs last, at 31 minutes, and
+they end the caldac run at 60 minutes; cell_array's sign-off adds about one
+minute and the build and unit tests two.
 
 6. Truncation control of the whole-DAC bench
 ============================================

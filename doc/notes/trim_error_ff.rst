@@ -102,4 +102,8 @@ signs.
 
 The CI run of a clean clone of revision 9449b5c, five samples a corner, gave
 0.07 to 0.12 % (tt), 0.07 to 0.15 % (ss) and 0.04 to 0.16 % (ff), so the
-row is met at every corner.
+row is met at every corner. From revision 7ac4177 the calib bench decodes the
+trim codes in the FSM image, which changes the mismatch draws of the devices
+after the decoders, so each sample became a new mismatch case (calibration
+timing note, section 5). Its CI run gave 0.05 to 0.13 % (tt), 0.06 to 0.18 %
+(ss) and 0.04 to 0.19 % (ff).
