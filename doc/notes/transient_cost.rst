@@ -77,6 +77,12 @@ the second wave. signoff hands out the whole runs last, at 31 minutes, and
 they end the caldac run at 60 minutes; cell_array's sign-off adds about one
 minute and the build and unit tests two.
 
+The CI run of a clean clone of revision 521833c, which changed only
+documents, took 70.5 minutes on the same machine: its calib runs took 1,027
+to 1,140 s and its whole runs 1,756 to 1,902 s, so the machine's speed varies
+by about 15 % from run to run, and the margin to the 75-minute aim is 4.5
+to 13 minutes.
+
 6. Truncation control of the whole-DAC bench
 ============================================
 
