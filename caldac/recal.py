@@ -11,14 +11,13 @@ import pathlib
 import re
 import sys
 
+from caldac.steering import STEERING
+
 CALIB_DECK = pathlib.Path("benches/calib.sp")
 OUT_DIR = pathlib.Path("build/recal")
 
 UNITS = 4
 BITS = 8
-# Steering lines of a trim DAC, in the trim_decoder block's port order
-STEERING = ["U0", "U0N", "U1", "U1N", "U2", "U2N", "U3", "U3N", "U4", "U4N", "U5", "U5N",
-            "U6", "U6N", "L4", "L4N", "L3", "L3N", "L2", "L2N", "L1", "L1N", "L0", "L0N"]
 READ_TEMPS = (27, -40, 85)
 LOGIC_THRESHOLD = 0.8
 

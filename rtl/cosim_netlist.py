@@ -14,10 +14,10 @@ INPUTS = ["CLK", "RST_N", "CMP"]
 
 GROUP = 8
 
-# Trim DAC steering lines of the image built with DECODED_TRIM, in the
-# wrapper's port order, each a port of one bit a unit
-DECODED = ["U0", "U0N", "U1", "U1N", "U2", "U2N", "U3", "U3N", "U4", "U4N", "U5", "U5N",
-           "U6", "U6N", "L4", "L4N", "L3", "L3N", "L2", "L2N", "L1", "L1N", "L0", "L0N"]
+# The trim DAC steering lines of the image built with DECODED_TRIM follow
+# the wrapper's ports in this order, each a port of one bit a unit
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from caldac.steering import STEERING as DECODED  # noqa: E402
 
 
 def cosim_outputs(units, decoded=False):

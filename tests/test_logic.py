@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from caldac.steering import STEERING as DECODED
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 IVERILOG_FLAGS = ["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY="]
@@ -187,8 +189,6 @@ def test_decoder_gates_truth_table_and_hold(tmp_path):
 # ------------------------------------------------------------------------------
 # Steering lines of the calibration bench's image against the transistor decoder
 # ------------------------------------------------------------------------------
-DECODED = ["U0", "U0N", "U1", "U1N", "U2", "U2N", "U3", "U3N", "U4", "U4N", "U5", "U5N",
-           "U6", "U6N", "L4", "L4N", "L3", "L3N", "L2", "L2N", "L1", "L1N", "L0", "L0N"]
 # Every upper code, each with both levels of every binary bit
 DECODER_CODES = [(upper << 5) | (0b10101 if upper % 2 else 0b01010) for upper in range(8)] + [0, 255]
 
