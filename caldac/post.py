@@ -37,8 +37,24 @@ def run(bench, data_path, meta_path):
     if meta.get("bench") != bench:
         raise measure.MeasureError(f"{meta_path} describes bench "
                                    f"{meta.get('bench')!r}, not {bench!r}")
+    if bench == "step":
+        return step_figures(data_path, meta)
     data = measure.read_wrdata(data_path, ["i_outp", "i_outn"])
     return MEASURES[bench](data, meta)
+
+
+def step_figures(data_path, meta):
+    """Settling on the load's own current, and the pin reading beside it."""
+    data = measure.read_wrdata(data_path, ["i_outp", "i_outn",
+                                           "i_pinp", "i_pinn"])
+    figures = measure.settling(data, meta)
+
+    # The ammeter current alternates under trapezoidal integration, so the
+    # pin reading is kept for comparison and has no row.
+    pin = {"time": data["time"], "i_outp": data["i_pinp"],
+           "i_outn": data["i_pinn"]}
+    figures["settle_pin_ns"] = measure.settling(pin, meta)["settle_ns"]
+    return figures
 
 
 def main(argv=None):

@@ -119,9 +119,13 @@ def step_deck():
               ".meas tran gn_rise_delay trig v(CK0) val={vdd/2} rise=5 targ v(GN0) val={vdd/4} td=19n rise=1",
               ".meas tran gate_high max v(GN0) from=20n to=60n",
               ".meas tran crossing find v(GP0) when v(GP0)=v(GN0) td=19n cross=1", "",
-              ".control", "save i(vmp) i(vmn) v(CLK) v(CK0) v(CK3) v(GP0) v(GN0)", "run",
-              "set wr_singlescale", "set wr_vecnames", "let i_outp = i(vmp)", "let i_outn = i(vmn)",
-              "wrdata step_out.txt i_outp i_outn",
+              ".control", "save v(LOADP) v(LOADN) i(vmp) i(vmn) v(CLK) v(CK0) v(CK3) v(GP0) v(GN0)", "run",
+              "set wr_singlescale", "set wr_vecnames",
+              "* The output is the current that each 25 ohm load takes. The ammeter",
+              "* currents also carry the 2 pF and are kept as the pin reading.",
+              "let i_outp = v(LOADP) / 25", "let i_outn = v(LOADN) / 25",
+              "let i_pinp = i(vmp)", "let i_pinn = i(vmn)",
+              "wrdata step_out.txt i_outp i_outn i_pinp i_pinn",
               "* Without quit, batch mode runs the analysis a second time", "quit", ".endc", ".end"]
     return lines
 

@@ -17,10 +17,12 @@ UNIT = measure.UNIT_AMPS
 # ------------------------------------------------------------------------------
 # Synthetic waveforms
 # ------------------------------------------------------------------------------
-def write_wrdata(path, time, outp, outn):
-    lines = [" time            i_outp          i_outn"]
-    lines += [f" {t:.10e}  {p:.10e}  {n:.10e}"
-              for t, p, n in zip(time, outp, outn)]
+def write_wrdata(path, time, outp, outn, **extra):
+    names = ["time", "i_outp", "i_outn"] + list(extra)
+    columns = [time, outp, outn] + list(extra.values())
+    lines = [" " + "  ".join(f"{name:<16}" for name in names)]
+    lines += [" " + "  ".join(f"{value:.10e}" for value in row)
+              for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -255,9 +257,11 @@ def test_reader_takes_columns_by_name(tmp_path):
 def step_files(tmp_path, step_meta):
     fragment = stimulus.step()
     fragment.write(tmp_path)
-    wave = step_wave(step_meta, step=5e-12)
-    write_wrdata(tmp_path / "step_out.txt", wave["time"], wave["i_outp"],
-                 wave["i_outn"])
+    # the load lags the pin, so the two readings differ on purpose
+    load = step_wave(step_meta, step=5e-12)
+    pin = step_wave(step_meta, delay=0.2e-9, step=5e-12)
+    write_wrdata(tmp_path / "step_out.txt", load["time"], load["i_outp"],
+                 load["i_outn"], i_pinp=pin["i_outp"], i_pinn=pin["i_outn"])
     return tmp_path
 
 
@@ -268,6 +272,17 @@ def test_post_prints_figures(step_files, monkeypatch, capsys):
                  capsys.readouterr().out.splitlines())
     assert float(lines["settle_ns"]) == pytest.approx(
         expected_settle(0.3e-9, 0.1e-9), abs=0.005)
+    assert float(lines["settle_pin_ns"]) == pytest.approx(
+        expected_settle(0.2e-9, 0.1e-9), abs=0.005)
+
+
+def test_post_without_pin_columns_fails(step_files, step_meta, capsys):
+    wave = step_wave(step_meta, step=5e-12)
+    write_wrdata(step_files / "step_out.txt", wave["time"], wave["i_outp"],
+                 wave["i_outn"])
+    assert post.main(["step", "--data", str(step_files / "step_out.txt"),
+                      "--meta", str(step_files / "step.json")]) != 0
+    assert "missing column i_pinp" in capsys.readouterr().err
 
 
 def test_post_without_run_folder_fails(step_files, monkeypatch, capsys):
