@@ -252,3 +252,72 @@ The row is met at every corner and temperature. The sidewalls cost about
 least margin, 14 ps. That point is set by the overshoot of COM during the
 off time, so a further cut would come from the driver's off time at low
 supply and cold, not from the cell.
+
+9. Settling read on the load
+============================
+
+Up to this point settle_ns was read on the ammeter currents in front of the
+25 ohm and 2 pF loads. That current includes the capacitor's, so it leaves out
+the load's own time constant, and it carries the point-to-point alternation
+that trapezoidal integration gives a capacitor current. The step bench now
+writes the current that each load resistor takes, v(LOADP) / 25 and
+v(LOADN) / 25, and settle_ns is read on their difference. The pin reading is
+printed beside it as settle_pin_ns, which has no row.
+
+On the load, the design of section 8 settled as given below (step, signoff
+sim on the extracted array with its sidewalls, runs diag and diag_CORNERTEMP
+of the working tree after revision d390700). The pin reading of the same runs
+follows in parentheses.
+
+======================  ==================  ==================
+Corner                  -40 C (ns)          85 C (ns)
+======================  ==================  ==================
+tt_1v80_27c             0.829 (1.230)       1.229 (1.243)
+ss_1v62_m40c            1.536 (1.486)       1.231 (1.229)
+ff_1v98_85c             0.845 (1.228)       1.331 (1.282)
+======================  ==================  ==================
+
+The row was missed at ss_1v62_m40c, -40 C. The pin figures near 1.23 ns at
+tt and ff, -40 C were the alternation of the capacitor current, not the
+output. On the load the output at ss, -40 C crosses into the band at 0.95 ns,
+overshoots to 0.65 LSB beyond its final value and leaves the band for good
+only at 1.54 ns. The overshoot is the excess charge of section 6 that M2
+puts on COM while both switches are off. At ff, 85 C the output falls short
+instead and creeps in from below, with about 1 LSB left at 1.0 ns.
+
+10. Clock tree of standard-threshold inverters
+==============================================
+
+The kit's clkinv cells have hvt PMOS devices. At ss_1v62_m40c, -40 C the two
+stages took 0.34 ns, and the slow edge at CK0 also lengthened the driver.
+The tree is now two stages of hand-written inverters with pfet_01v8 and
+nfet_01v8 devices (W 16 and 8 um at the root, 24 and 12 um at each leaf,
+6 and 3 um for CKR), with the same estimated wire loads. Its delay fell to
+0.18 ns at ss, -40 C, 0.13 to 0.14 ns at tt and 0.11 to 0.12 ns at ff.
+
+Three latch PMOS widths were run with the new tree (step, signoff sim, runs
+ckh_CORNERTEMP, lp175_CORNERTEMP and lp225_CORNERTEMP of the working tree
+after revision d390700). The table gives settle_ns on the load.
+
+=========================  ==========  ==========  ==========
+Case                       W 1.75 um   W 2 um      W 2.25 um
+=========================  ==========  ==========  ==========
+ss_1v62_m40c, -40 C        1.396       1.242       1.136
+ff_1v98_85c, 85 C          1.298       1.328       1.374
+=========================  ==========  ==========  ==========
+
+The latch PMOS stays at W 2 um, which gives the smallest worst case. With
+the new tree the step settles as given below (runs ckh_CORNERTEMP).
+
+======================  ==================  ==================
+Corner                  -40 C (ns)          85 C (ns)
+======================  ==================  ==================
+tt_1v80_27c             0.728 (1.227)       1.083 (1.229)
+ss_1v62_m40c            1.242 (1.276)       1.052 (1.150)
+ff_1v98_85c             0.809 (1.230)       1.328 (1.278)
+======================  ==================  ==================
+
+The worst case is now ff_1v98_85c, 85 C at 1.328 ns, 0.17 ns inside the
+row. At ss_1v62_m40c, -40 C the overshoot peaks near 0.55 LSB, just above
+the band, so that point is sensitive to each cell's own switch and driver
+(section 11).
