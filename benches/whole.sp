@@ -37,12 +37,13 @@ cln LOADN VSS 2p
 * device (the FSM's d_cosim and its bridges). Those store no charge, so the
 * analog part keeps the default truncation control, as in calib.
 set xtrtol=7
-save i(vmp) i(vmn) i(vvdda) i(vvddd)
+save v(LOADP) v(LOADN) i(vvdda) i(vvddd)
 run
 set wr_singlescale
 set wr_vecnames
-let i_outp = i(vmp)
-let i_outn = i(vmn)
+* The output is the current that each 25 ohm load takes
+let i_outp = v(LOADP) / 25
+let i_outn = v(LOADN) / 25
 wrdata whole_out.txt i_outp i_outn
 * Without quit, batch mode runs the analysis a second time
 quit
