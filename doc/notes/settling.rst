@@ -321,3 +321,27 @@ The worst case is now ff_1v98_85c, 85 C at 1.328 ns, 0.17 ns inside the
 row. At ss_1v62_m40c, -40 C the overshoot peaks near 0.55 LSB, just above
 the band, so that point is sensitive to each cell's own switch and driver
 (section 11).
+
+11. Settling over mismatch
+==========================
+
+Each cell's switch and driver move its own edge, so the step was run over
+five mismatch samples at ss_1v62_m40c, -40 C, the point with the largest
+overshoot (step, ``signoff sim --samples 5 -j 2`` at revision 2652229, run
+folder caldac.sim.step). No sample failed. The table gives the figures on
+the load and, in the last column, on the pin.
+
+========  ==========  ==============  ==============  ==============
+Sample    settle_ns   settle_rise_ns  settle_fall_ns  settle_pin_ns
+========  ==========  ==============  ==============  ==============
+1         1.302       1.279           1.302           1.276
+2         1.360       0.797           1.360           1.311
+3         1.214       1.214           1.206           1.276
+4         1.281       0.799           1.281           1.277
+5         1.282       1.111           1.282           1.277
+========  ==========  ==============  ==============  ==============
+
+The rising step ends either near 0.8 ns or near 1.2 ns, depending on whether
+its overshoot peaks inside or just outside the 0.5 LSB band. The worst
+sample settles 0.14 ns inside the row. Each step run took 1.6 to 4 minutes on
+one core, the ff runs the longest.
