@@ -365,3 +365,58 @@ the item stands in signoff/pending.
      - trim_dac.
      - Met. Range 4.07 to 4.20 uA (tt), 3.91 to 4.05 uA (ss), 4.18 to
        4.30 uA (ff) over five samples.
+
+3. Reading of the drawn revision
+================================
+
+The drawn revision's netlists, benches and a CI run of a clean clone of
+revision 6e76d30 were read against the specification. The findings E1 to E8
+and E11 below are repaired at this revision, and E9 and E10 belong to the
+real-number model. Each row gives the failing case, the fix, the run that
+covers it and that run's status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 26 22 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - high
+     - settle_ns was read on the ammeter current in front of the 25 ohm
+       and 2 pF load, which leaves out the load's own time constant and
+       carries the capacitor's trapezoidal alternation. On the load the
+       step at ss_1v62_m40c, -40 C settled in 1.536 ns against 1.5 ns.
+     - step reads settle_ns on v(LOADP) - v(LOADN) over 25 ohm and prints
+       the pin reading as settle_pin_ns, which has no row. whole reads the
+       load too. The clock tree is two stages of hand-written
+       standard-threshold inverters in place of the kit's hvt clkinv cells
+       (0.18 ns in place of 0.34 ns at ss, -40 C).
+     - step at every corner and both temperature ends (settling row).
+     - Met. 0.73 to 1.33 ns, the longest at ff_1v98_85c, 85 C (step,
+       signoff sim, runs ckh_CORNERTEMP, settling note sections 9 and 10).
+   * - E2
+     - medium
+     - Settling had never been run over mismatch.
+     - None needed.
+     - step at ss_1v62_m40c, -40 C over five samples, outside CI.
+     - Met. 1.21 to 1.36 ns over five samples, none failed (step,
+       signoff sim --samples 5 at revision 2652229, settling note
+       section 11).
+   * - E7
+     - medium
+     - The planted circuit fault cascode_gate_on_drain was caught by LVS,
+       which is signoff's own check of a drawn block, so it tested signoff
+       and not a bench of the project.
+     - It is replaced by gp_pulldown_on_buffer, a slip in the driver,
+       which is still schematic: the GP pull-down takes its gate from the
+       buffer X in place of the latch node Q. GP then falls before GN
+       rises, and the step settles in 1.59 ns at ff_1v98_85c, 85 C.
+     - [[fault]] gp_pulldown_on_buffer in signoff/caldac.toml, aimed at
+       the settling row (step).
+     - Caught. 1.593 ns against 1.5 ns at ff_1v98_85c, 85 C, and 1.186 ns
+       at ss_1v62_m40c, -40 C (step, signoff sim, runs fx_ff85 and fx_ss40).
