@@ -22,8 +22,10 @@ xc2 SB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Bus balance
 * ------------------------------------------------------------------------------
 * CALB carries the reference alone, so it takes the 182 fF by which the
-* extracted CALA bus exceeds it at every corner. The comparator clock then
-* kicks both sense nodes alike, and the swap cannot cancel what follows a bus.
+* extracted CALA bus exceeds it at tt. The idle cells move CALA by -25 fF (ss)
+* and +24 fF (ff). Anything that lands on both sense nodes alike then still
+* splits with the bus capacitance, which the swap cannot cancel, so the preamp
+* keeps the clock kick off these nodes.
 xcb CALB VSS sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 
 * ------------------------------------------------------------------------------
