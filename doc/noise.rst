@@ -27,44 +27,51 @@ in SA minus SB.
 2. Results
 ==========
 
-The figures below are estimates from .noise on the schematic, from runs made
-before the last change to the bias block. A rerun at revision 3ab26c9 gives
-0.0441 % and 0.0676 % for one firing and 0.085 % and 0.121 % at 3 sigma, at
-tt and ff. The
-current-equivalent is the input-referred voltage divided by the sense
-resistance and by I_u = 32.26 uA, for one firing at one sigma.
+The figures below are estimates from .noise on the schematic, with the
+preamplifier's input pair wells on VDDA and its bleed sinks built from
+W 1 um, L 12 um units. The current-equivalent is the input-referred voltage
+divided by the sense resistance and by I_u = 32.26 uA, for one firing at one
+sigma.
 
-=============================================  ===========  ===========
-Figure                                         tt_1v80_27c  ff_1v98_85c
-=============================================  ===========  ===========
-Sense resistance (kohm)                        10.02        8.87
-Preamp gain at 1 kHz                           20.7         11.7
-Sense node bandwidth (MHz)                     36.2         35.9
-Sense to preamp output bandwidth (MHz)         9.3          13.9
-Input-referred noise, one firing (uV rms)      142.6        191.4
-One firing, one sigma (% of I_u)               0.044        0.067
-Sense resistors and kT/C (% of I_u)            0.020        0.028
-M1 of both cells (% of I_u)                    0.022        0.028
-Preamplifier (% of I_u)                        0.031        0.052
-Other devices (% of I_u)                       0.010        0.013
-After majority and two passes, 3 sigma (%)     0.085        0.120
-=============================================  ===========  ===========
+=============================================  ============  ============  ============
+Figure                                         tt_1v80_27c   ss_1v62_m40c  ff_1v98_85c
+=============================================  ============  ============  ============
+Sense resistance (kohm)                        10.02         11.02         8.87
+Preamp gain at 1 kHz                           23.0          27.8          18.1
+Sense node bandwidth (MHz)                     43.8          42.3          44.8
+Sense to preamp output bandwidth (MHz)         10.5          9.6           11.6
+Input-referred noise, one firing (uV rms)      139.2         124.5         149.3
+One firing, one sigma (% of I_u)               0.043         0.035         0.052
+Sense resistors and kT/C (% of I_u)            0.021         0.017         0.025
+M1 of both cells (% of I_u)                    0.022         0.019         0.025
+Preamplifier (% of I_u)                        0.022         0.015         0.030
+Other devices (% of I_u)                       0.022         0.019         0.024
+After majority and two passes, 3 sigma (%)     0.083         0.069         0.099
+=============================================  ============  ============  ============
 
-The contributions add in quadrature to the one-firing figure. In the
-preamplifier the bleed sinks (xsp, xsn) give more output noise than the input
-pair at both corners. The tail and bleed bias are common mode and cancel.
+The contributions add in quadrature to the one-firing figure. The bleed sinks
+(xsp, xsn) were W 4 um, L 4 um units in moderate inversion, and gave more
+output noise than the input pair. In strong inversion they carry the same
+current with about half the gm, which cut the preamplifier term at ff from
+0.052 % to 0.030 %. The well change raised the gain at ff from 12.2 to 18.1,
+because the pair had been close to triode there (note "Comparator clock kick
+on the sense nodes"). Together the two changes
+moved the 3-sigma figure from 0.090 %, 0.071 % and 0.125 % to the values in
+the table at tt, ss and ff. The tail and bleed bias are common mode and
+cancel.
 
 Each figure was printed by the noise testbench through the project's sign-off
-command, from the project root, on 2026-12-20:
+command, from the project root, on the balance branch on 2026-12-21:
 
 | ``signoff sim signoff/caldac.toml noise --corner tt_1v80_27c``
+| ``signoff sim signoff/caldac.toml noise --corner ss_1v62_m40c``
 | ``signoff sim signoff/caldac.toml noise --corner ff_1v98_85c``
 
 3. Majority and passes
 ======================
 
 Firings 10 ns apart are not independent, because the preamp output limits the
-chain to 9 to 14 MHz. The testbench takes the autocorrelation of the output
+chain to 10 to 12 MHz. The testbench takes the autocorrelation of the output
 noise from its spectrum (trapezoids over the .noise sweep) at 10 ns, 20 ns and
 640 ns, the last being the distance between the same decision in the two
 passes (8 calibration clocks).
@@ -82,24 +89,24 @@ rho the correlation at 640 ns. Taking rho as positive for every source is the
 worse case, because chopping cancels the slow part of the preamp and resistor
 noise and keeps only that of the cells.
 
-The arithmetic at both corners is given below.
+The arithmetic at each corner is given below.
 
-=============================================  ===========  ===========
-Step                                           tt_1v80_27c  ff_1v98_85c
-=============================================  ===========  ===========
-One firing, one sigma (% of I_u)               0.0441       0.0669
-Correlation at 10 ns and 20 ns                 0.62, 0.36   0.44, 0.18
-Majority sum (1.5 if independent)              1.146        1.235
-Majority, one sigma (%)                        0.0385       0.0541
-Correlation at 640 ns                          0.090        0.099
-Pass factor sqrt((1 + rho)/2)                  0.738        0.741
-Two passes, one sigma (%)                      0.0284       0.0401
-Three sigma (%)                                0.085        0.120
-=============================================  ===========  ===========
+=============================================  ============  ============  ============
+Step                                           tt_1v80_27c   ss_1v62_m40c  ff_1v98_85c
+=============================================  ============  ============  ============
+One firing, one sigma (% of I_u)               0.0431        0.0350        0.0522
+Correlation at 10 ns and 20 ns                 0.61, 0.31    0.66, 0.36    0.56, 0.27
+Majority sum (1.5 if independent)              1.153         1.132         1.176
+Majority, one sigma (%)                        0.0373        0.0309        0.0444
+Correlation at 640 ns                          0.096         0.095         0.097
+Pass factor sqrt((1 + rho)/2)                  0.740         0.740         0.741
+Two passes, one sigma (%)                      0.0276        0.0229        0.0329
+Three sigma (%)                                0.083         0.069         0.099
+=============================================  ============  ============  ============
 
-The calibration budget allows 0.10 % for this line at ff_1v98_85c, so the
-estimate misses it by 0.02 %. Had the firings been independent, ff_1v98_85c
-would give 3 x 0.0669 x (2/3) / sqrt(2) = 0.095 %. The correlation of the
+The calibration budget allows 0.10 % for this line at ff_1v98_85c, and the
+estimate meets it by 0.001 %. Had the firings been independent, ff_1v98_85c
+would give 3 x 0.0522 x (2/3) / sqrt(2) = 0.074 %. The correlation of the
 firings costs the difference.
 
 4. Method
@@ -122,7 +129,7 @@ sense resistance.
 .noise runs with the default sparse solver, because KLU breaks it. The
 testbench stops with an error if the sense resistors make no noise, because a
 noiseless res_high_po would drop the kT/C term silently. With the models that
-sign-off loads, res_high_po noise appears in the summary at both corners.
+sign-off loads, res_high_po noise appears in the summary at every corner.
 
 5. Limits
 =========
