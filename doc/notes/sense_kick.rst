@@ -66,10 +66,10 @@ xbd, xsp, xsn       Units W 1 um, L 12 um (were   Strong inversion, about half t
 In the stand-in bench the tail now sits at 1.01 V (tt), 1.17 V (ss) and
 0.85 V (ff). At ss the tail sources keep 0.45 V across them against a VDSAT
 of 0.19 V, and at ff the pair keeps 0.44 V. The bleed sinks have a VDSAT of
-0.25 V (ss) to 0.33 V (ff) against an output level of 0.46 V and 0.41 V. L 16 um units gave
-0.092 % of noise at ff but slowed the chain to 14.8 ns there, and L 8 um
-units gave 0.105 %, so L 12 um was kept. The 182 fF capacitor on CALB stays,
-so the buses still load the sense nodes alike at tt.
+0.25 V (ss) to 0.33 V (ff) against an output level of 0.46 V and 0.41 V.
+Units of L 16 um gave 0.092 % of noise at ff but slowed the chain to 14.8 ns
+there, and units of L 8 um gave 0.105 %, so L 12 um was kept. The 182 fF
+capacitor on CALB stays, so the buses still load the sense nodes alike at tt.
 
 4. Results
 ==========
@@ -79,7 +79,8 @@ copy of the comparator bench (rising edge, and the change of SA minus SB
 before the third firing between CALA 50 fF up and 50 fF down, run kickbase
 before and kick after), then on the extracted array (peak to peak over one
 decision, and the share of the CALA side minus the CALB side before the
-third firing with SWAP low, bus_cap). Both were run with signoff sim on the balance branch on
+third firing with SWAP low, bus_cap). Both were run with signoff sim, the
+runs after on revision e77eed6 of the balance branch, on 2026-12-21 and
 2026-12-22.
 
 =============================================  ============  ============  ============
@@ -95,8 +96,11 @@ bus_cap, third firing share (%), before        0.000         0.005         -0.01
 bus_cap, third firing share (%), after         0.000         -0.001        0.001
 =============================================  ============  ============  ============
 
-The comparator bench (signoff sim comparator, the bench as it stands on this
-branch) gave the figures below before and after.
+The comparator bench (signoff sim comparator, the bench as it stands on the
+balance branch) gave the figures below before and after. At the crossings of
+the ranges (ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss with resistors
+and capacitors low, ff with them high) it gave no wrong decision and a preamp
+gain of 17.4 to 29.0, and the noise bench 0.070 % to 0.098 %.
 
 =============================================  ============  ============  ============
 Figure                                         tt_1v80_27c   ss_1v62_m40c  ff_1v98_85c
@@ -118,8 +122,9 @@ and from 0.125 % to 0.099 % at ff.
 
 The table below gives trim_error_pct, the largest error of the four cells of
 a sample against the reference (calib, signoff sim --samples 2, extracted
-array, 2026-12-21 and 2026-12-22). The runs before used the preamp of the
-branch's base revision through a scratch configuration.
+array, 2026-12-21 and 2026-12-22). The runs after are of revision e77eed6,
+and the runs before used the preamp of the branch's base revision through a
+scratch configuration.
 
 ==========================  =============  =============  =============
 Version                     tt_1v80_27c    ss_1v62_m40c   ff_1v98_85c
