@@ -1,4 +1,4 @@
-cell_op: unit cell operating point in the output and parked states
+cell_op: unit cell operating point in the output and parked states, and its supply slope
 
 .include ibias_source.spice
 .include ../spice/bias.spice
@@ -8,11 +8,16 @@ cell_op: unit cell operating point in the output and parked states
 .include ../spice/driver.spice
 
 * Supplies and bias input
+* The IBIAS source has its own supply VDDS, so that the slope pass can hold it
+* while VDDA moves.
+.param vsupply = {vdd}
+.param vsource = {vdd}
 vvss  VSS  0 0
-vvdda VDDA 0 {vdd}
-vvddd VDDD 0 {vdd}
+vvdda VDDA 0 {vsupply}
+vvddd VDDD 0 {vsupply}
+vvdds VDDS 0 {vsource}
 iref IBREF 0 10u
-xsource VDDA IBREF IBIAS ibias_source
+xsource VDDS IBREF IBIAS ibias_source
 
 xbias VDDA VSS IBIAS VBP VBC VBA bias
 
@@ -30,9 +35,9 @@ xtrim3 VDDA VSS VBP VDDA VSS VDDA VSS VDDA VSS VDDA VSS VSS VDDA VSS VDDA VSS VD
 xdon   VDDD VSS VDDD VDDD VSS  GP1 GN1 GC1 driver
 xdpark VDDD VSS VDDD VSS  VDDD GP2 GN2 GC2 driver
 xdref  VDDD VSS VDDD VDDD VDDD GP3 GN3 GC3 driver
-.ic v(xdon.M)={vdd} v(xdon.MB)=0
-.ic v(xdpark.M)=0   v(xdpark.MB)={vdd}
-.ic v(xdref.M)={vdd} v(xdref.MB)=0
+.ic v(xdon.M)={vsupply} v(xdon.MB)=0
+.ic v(xdpark.M)=0   v(xdpark.MB)={vsupply}
+.ic v(xdref.M)={vsupply} v(xdref.MB)=0
 
 * Cell steered to IOUTP, cell parked into CALA, reference parked into CALB
 xon   VDDA VSS VBP VBC TR1 GP1 GN1 GC1 OUTP1 OUTN1 CALX unit_cell
@@ -94,5 +99,47 @@ let gc_park = v(GC2)[last]/v(VDDD)[last]
 let gp_ref = v(GP3)[last]/v(VDDD)[last]
 let gn_ref = v(GN3)[last]/v(VDDD)[last]
 print gp_on gn_on gc_on gp_park gn_park gc_park gp_ref gn_ref
+
+* ------------------------------------------------------------------------------
+* Unit current at both supply ends
+* ------------------------------------------------------------------------------
+* Full scale and gain error at the corner's supply
+let full_scale_ma = 31e-3*i_out_ua
+let gain_error_pct = 100*(i_out_ua*31e-3 - 1)
+print full_scale_ma gain_error_pct
+
+* With the IBIAS source on VDDA, as in every other bench
+* Each pass is a new plot, so the currents are carried over in variables.
+set unit_nominal = $&i_out_ua
+alterparam vsupply = 1.62
+alterparam vsource = 1.62
+reset
+tran 0.1n 10n
+set unit_low = $&@m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+alterparam vsupply = 1.98
+alterparam vsource = 1.98
+reset
+tran 0.1n 10n
+set unit_high = $&@m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* With the IBIAS source held at 1.8 V, the bias block's own slope
+alterparam vsupply = 1.62
+alterparam vsource = 1.8
+reset
+tran 0.1n 10n
+set unit_held_low = $&@m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+alterparam vsupply = 1.98
+reset
+tran 0.1n 10n
+set unit_held_high = $&@m.xon.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+
+let unit_low_ua = 1e6*abs($unit_low)
+let unit_high_ua = 1e6*abs($unit_high)
+let unit_held_low_ua = 1e6*abs($unit_held_low)
+let unit_held_high_ua = 1e6*abs($unit_held_high)
+let slope_pct_v = 100*(unit_high_ua - unit_low_ua)/$unit_nominal/0.36
+let slope_held_pct_v = 100*(unit_held_high_ua - unit_held_low_ua)/$unit_nominal/0.36
+let source_share_pct_v = slope_pct_v - slope_held_pct_v
+print unit_low_ua unit_high_ua slope_pct_v unit_held_low_ua unit_held_high_ua slope_held_pct_v source_share_pct_v
 .endc
 .end
