@@ -73,6 +73,11 @@ let sense_v = v(SA)[last]
 let park_error_pct = 100*(i_park_ua/i_out_ua - 1)
 let ibias_pin = v(IBIAS)[last]
 print i_out_ua i_park_ua i_cal_ua park_error_pct com_out com_park com_delta_mv sense_v ibias_pin
+
+* Cascode bleeds of the cell steered to IOUTP, on the on and off sides
+let bleed_on_ua = 1e6*abs(@m.xon.xm9.msky130_fd_pr__pfet_01v8[id])
+let bleed_off_ua = 1e6*abs(@m.xon.xm10.msky130_fd_pr__pfet_01v8[id])
+print bleed_on_ua bleed_off_ua
 let vbp = v(VBP)[last]
 let vbc = v(VBC)[last]
 let trim_node = v(TR1)[last]

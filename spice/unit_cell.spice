@@ -38,7 +38,7 @@ xm6 IOUTN VSS SN COM sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74
 xm7 SC GC COM COM sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
 xm8 CAL GC SC COM sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
 
-* Cascode bleed, about 9 uA into each output at all times
+* Cascode bleed, 9.8 uA into each output at all times
 * Without it the off-side cascode source discharges through its own cascode,
 * and that tail into the off output lasts over 1 ns. The bleed adds the same
 * current to both outputs, so the differential output does not see it.
