@@ -103,3 +103,12 @@ a run long enough for any node. The values at 3.9 us, 10 us and 18.9 us agree
 with it within 0.0002 % of the unit current at every corner (startup20, a
 scratch copy of startup with the kick at 19 us, signoff sim --schematic,
 revision 06798cb, 46 to 50 s a run).
+
+A second scratch copy let IBIAS creep by its last 0.3 % over 50 us after
+the ramp. Read against its value at 3.9 us, as before, the unit current
+settled at 1.61 us. Against the operating point it was still 0.28 % of I_u
+away at 3.9 us, and settle_us read the whole window, 3.7 us (startup_tail,
+unit current only, signoff sim --schematic at tt_1v80_27c, revision
+19cf2dd, 22 s). With a creep of 1 % over 20 us the mid-code trim current
+never entered its band, so t_trim found no crossing and signoff voided the
+run, which fails the row as well.
