@@ -251,6 +251,7 @@ def power_deck():
               "* Without quit, batch mode runs the analysis a second time", "quit", ".endc", ".end"]
     return lines
 
+
 def main():
     files = {"spice/cell_array.spice": cell_array(), "spice/caldac_core.spice": caldac_core(),
              "benches/step.sp": step_deck(), "benches/zout.sp": zout_deck(),
