@@ -83,7 +83,9 @@ ss_1v62_m40c and the kick rang by 0.4 %.
 The VBP loop still settles without ringing after the 10 uA kick of the
 startup bench (0.004 % at tt, 0 at ss, 0.01 % at ff), and start-up takes
 1.66 us (tt), 1.89 us (ss) and 1.28 us (ff) against 2 us (startup, signoff
-sim --schematic, revision 06798cb).
+sim --schematic, revision 06798cb). At the supply crossings it takes 1.77 us
+at ff_1v98_85c with 1.62 V and 1.40 us at ss_1v62_m40c with 1.98 V (the same
+with --at vdd, revision 52131ea, 21 and 23 s).
 
 5. Start-up final values
 ========================
