@@ -151,8 +151,8 @@ the item stands in signoff/pending.
      - high
      - The switch and cascode transition needs several times its 0.10 ns,
        so settling misses 1.5 ns.
-     - A 3 uA bleed keeps each output cascode conducting, and the cascode
-       bias is decoupled with 1.7 pF.
+     - A bleed keeps each output cascode conducting (9.8 uA a side a cell
+       at this revision), and the cascode bias is decoupled with 1.7 pF.
      - step at every corner and both temperature ends.
      - Met. The driver turns the off-going switch first, its NMOS follower
        carries a 7 uA load, its latch PMOS is W 2 um, and the clock tree is
@@ -407,6 +407,59 @@ covers it and that run's status.
      - Met. 1.21 to 1.36 ns over five samples, none failed (step,
        signoff sim --samples 5 at revision 2652229, settling note
        section 11).
+   * - E3
+     - high
+     - The calibration's budget did not close at ff_1v98_85c: the
+       noiseless calib read up to 0.19 % and the 3-sigma decision noise
+       added 0.125 %, about 0.31 % against 0.25 %. The StrongARM's clock
+       kick reached both sense nodes, and the swap cannot cancel a
+       difference that follows the bus capacitance.
+     - The preamplifier's input pair has its wells on VDDA in place of its
+       tail, so the kick no longer reaches the sense nodes through the
+       wells (64 mV to 1.8 mV peak to peak at ff on the extracted array).
+       The bleed sinks are W 1 um, L 12 um units in strong inversion, which
+       lowers their noise. The 182 fF balance capacitor on CALB stays.
+     - bus_cap (now with the comparator attached, printing the kick),
+       comparator and noise at every corner; calib at every corner (note
+       "Comparator clock kick on the sense nodes").
+     - Met on two samples a corner: noiseless 0.120 % (tt), 0.143 % (ss)
+       and 0.109 % (ff) plus noise 0.083, 0.069 and 0.099 % gives 0.203,
+       0.212 and 0.208 % (calib, signoff sim --samples 2, and noise,
+       estimate from .noise, revision e77eed6). The CI run's five samples
+       a corner are in section 6 of the datasheet.
+   * - E4
+     - high
+     - PENDING
+     - PENDING
+     - PENDING
+     - PENDING
+   * - E5
+     - medium
+     - The unit current followed VDDA by 5.0 to 5.8 %/V, because the VBP
+       replica's sink drained into VBD, which follows VDDA. At ff_1v98_85c
+       it sat 2.0 % above 1 mA / 31.
+     - The input diode and the replica's sink each sit under an lvt
+       cascode on a shared gate VCN, so both drains sit at the same voltage
+       (0.36 to 0.47 V) whatever VDDA does.
+     - cell_op prints the unit current at 1.62 and 1.98 V, the slope, and
+       the slope with the IBIAS source held; whole at every corner.
+     - Fixed, with the plan's 0.5 %/V target missed at ss and ff. 1.15 to
+       1.32 %/V, of which the benches' IBIAS source is 0.59 to 0.69 %/V.
+       The bias block's own 0.49 (tt), 0.56 (ss) and 0.63 %/V (ff) comes
+       from the cells' M2. Gain error +0.004 % (tt), -0.30 % (ss), +0.37 %
+       (ff) (cell_op, signoff sim --schematic, revision 06798cb). Listed in
+       signoff/pending as supply_slope.
+   * - E6
+     - low
+     - startup took its final values at 3.9 us, so a slower tail entered
+       the band early and read as settled.
+     - Final values from an operating point of the settled circuit. A
+       current still outside the band at 3.9 us reads as the whole window.
+     - startup at every corner, and a 20 us copy outside CI.
+     - Fixed. 1.66 us (tt), 1.89 us (ss), 1.28 us (ff). The operating
+       point agrees with the 20 us run within 0.0002 % of I_u, and a
+       0.3 % creep of IBIAS reads 3.7 us against 1.61 us before (startup,
+       signoff sim --schematic, revision 02b2285).
    * - E7
      - medium
      - The planted circuit fault cascode_gate_on_drain was caught by LVS,
@@ -420,3 +473,18 @@ covers it and that run's status.
        the settling row (step).
      - Caught. 1.593 ns against 1.5 ns at ff_1v98_85c, 85 C, and 1.186 ns
        at ss_1v62_m40c, -40 C (step, signoff sim, runs fx_ff85 and fx_ss40).
+   * - E8
+     - low
+     - The power was 6.17 mW at tt against the plan's 5.68 mW, and the trim
+       mirrors and the bleeds were not budgeted.
+     - Each block's power is measured in its own operating point, and the
+       bleed is given as 9.8 uA a side a cell everywhere. The trim mirror
+       stays at 17.1 uA, because half of it puts start-up at 2.04 us at ss.
+     - power and comparator_power at tt_1v80_27c.
+     - Measured. 6.28 mW: cells 3.105, trim DACs 1.120, bias 0.261,
+       drivers 0.567, clock tree 1.135, decoder and registers 0.096
+       (power, signoff sim at revision abfa13c), and the comparator 0.054
+       idle and 0.072 clocked (comparator_power, revision 61dba89; note
+       "Power exceeded the budget of the plan"). The cells, trim DACs and
+       clock tree exceed their budget lines, and the total stays inside
+       the specification's 8 mW.

@@ -84,3 +84,13 @@ Halving the local mirror (one M1 finger into an MD of half the width, the
 same VG) would save 0.49 mW, but start-up then took 1.83 us (tt), 2.04 us
 (ss) and 1.43 us (ff) against 2 us (startup, signoff sim --schematic), so the
 mirror stays at 17.1 uA.
+
+6. Clock tree of standard-threshold inverters
+=============================================
+
+The clock tree was later rebuilt from hand-written standard-threshold
+inverters for settling (settling note, section 10). With it the power bench
+gives 1.135 mW for the tree, 0.135 mW over its budget line, 0.567 mW for the
+drivers and 6.28 mW in all, the other blocks within 0.001 mW of the table
+above (power, signoff sim at tt_1v80_27c, revision abfa13c with the pending
+list and review record of the next commit, 284 s).
