@@ -483,7 +483,7 @@ covers it and that run's status.
      - power and comparator_power at tt_1v80_27c.
      - Measured. 6.28 mW: cells 3.105, trim DACs 1.120, bias 0.261,
        drivers 0.567, clock tree 1.135, decoder and registers 0.096
-       (power, signoff sim at revision abfa13c), and the comparator 0.054
+       (power, signoff sim at revision 947ffde), and the comparator 0.054
        idle and 0.072 clocked (comparator_power, revision 61dba89; note
        "Power exceeded the budget of the plan"). The cells, trim DACs and
        clock tree exceed their budget lines, and the total stays inside

@@ -92,5 +92,4 @@ The clock tree was later rebuilt from hand-written standard-threshold
 inverters for settling (settling note, section 10). With it the power bench
 gives 1.135 mW for the tree, 0.135 mW over its budget line, 0.567 mW for the
 drivers and 6.28 mW in all, the other blocks within 0.001 mW of the table
-above (power, signoff sim at tt_1v80_27c, revision abfa13c with the pending
-list and review record of the next commit, 284 s).
+above (power, signoff sim at tt_1v80_27c, revision 947ffde, 284 s).
