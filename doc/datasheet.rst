@@ -48,8 +48,9 @@ CLK       input      400 MHz sample clock
 D[4:0]    input      Offset-binary code 0 to 31
 RST_N     input      Active low, asynchronous assertion
 CAL_DONE  output     High once every unit cell is trimmed
-IOUTP     output     Carries D unit currents plus the cascode bleed
-IOUTN     output     Carries 31 - D unit currents plus the cascode bleed
+IOUTP     output     Carries D unit currents plus the cascode bleeds (0.31 mA)
+IOUTN     output     Carries 31 - D unit currents plus the cascode bleeds
+                     (0.31 mA)
 ========  =========  ==========================================================
 
 3. Timing
@@ -90,10 +91,12 @@ CAL_DONE.
 A parked cell reaches its bus through M7 and M8, whose gates both follow GC,
 so the 30 idle cells keep their calibration paths off. A MIM capacitor of
 182 fF on CALB, inside the sense block, makes up for the wiring and drains of
-the longer CALA bus, so the comparator clock disturbs both sense nodes
-alike. With the sense block attached, the buses carry 273 and 272 fF (tt),
-247 and 272 fF (ss), and 307 and 283 fF (ff) on the extracted array (bus_cap,
-signoff sim at revision 9449b5c).
+the longer CALA bus. The preamplifier's input pair has its wells on VDDA, so
+the StrongARM's clock kick reaches the sense nodes only through the gate
+overlap, 1.1 mV (tt), 0.5 mV (ss) and 1.8 mV (ff) peak to peak over a
+decision. With the comparator attached, the buses carry 444 and 443 fF (tt),
+389 and 413 fF (ss), and 484 and 460 fF (ff) on the extracted array (bus_cap,
+signoff sim, revision e77eed6).
 
 A calibration holds at its own temperature. In two samples calibrated at
 tt_1v80_27c the cells moved against the reference by up to 0.185 % at -40 C
@@ -125,7 +128,7 @@ Worst INL               0.22 to 0.34 LSB     0.16 to 0.26 LSB     0.13 to 0.22 L
 ======================  ===================  ===================  ===================
 
 The range is about 12.7 % of the unit current, or +-6.4 % about mid code,
-against a pre-trim spread that calib reports (section 6) and a comparator and
+against a pre-trim spread that calib reports (section 7) and a comparator and
 sense resistor offset of about 0.64 % at 3 sigma.
 
 5. Bias input
@@ -148,11 +151,61 @@ ff_1v98_85c    0.70 V
 
 VBP comes from a replica of seven source fingers and a copy of M2 at 60 uA,
 whose diode closes through an lvt NMOS follower, so that the replica's sink
-sits 0.7 V above VBP. After a 200 ns ramp of the supplies and IBIAS, the unit
-current and a mid-code trim current are within 0.05 % of the unit current of
-their final values within 1.92 us at every corner (startup, section 6).
+sits 0.7 V above VBP. The input diode and the replica's sink each sit under
+an lvt cascode on a shared gate, so both drains stay at the same voltage
+(0.36 to 0.47 V) whatever VDDA does. After a 200 ns ramp of the supplies and
+IBIAS, the unit current and a mid-code trim current are within 0.05 % of the
+unit current of their operating-point values within 1.89 us at every corner
+(startup, section 7).
 
-6. Results
+The full-scale current and its supply sensitivity are given below (cell_op,
+signoff sim --schematic, revision 06798cb). The full scale is 31 times the
+current of one cell steered to IOUTP at the corner's own supply. The
+sensitivity is taken between 1.62 V and 1.98 V, with the benches' IBIAS
+source on VDDA and with that source held at 1.8 V, which leaves the bias
+block's own share.
+
+=============  ===========  ===========  ==================  ==================
+Corner         Full scale   Gain error   Sensitivity         Held source
+=============  ===========  ===========  ==================  ==================
+ss_1v62_m40c   0.9970 mA    -0.30 %      1.15 %/V            0.56 %/V
+tt_1v80_27c    1.0000 mA    +0.004 %     1.15 %/V            0.49 %/V
+ff_1v98_85c    1.0037 mA    +0.37 %      1.32 %/V            0.63 %/V
+=============  ===========  ===========  ==================  ==================
+
+The held figures at ss and ff miss the plan's 0.5 %/V target line, because
+the cells' source cascode drains into the fixed common node while the
+replica's copy drains into VBD, which follows VDDA. The item is listed in
+signoff/pending.
+
+6. Power
+========
+
+The power of each block at tt_1v80_27c, each block on its own supply and
+converting the first 120 ns of the whole bench's stream, is given below
+beside the plan's budget (power and comparator_power, signoff sim). The
+cascode bleeds (9.8 uA a side a cell) and the trim DACs' local mirrors
+(17.1 uA a cell, for start-up speed) were not in the budget.
+
+==============================================  ===========  ============
+Block                                           Budget (mW)  Measured (mW)
+==============================================  ===========  ============
+Cell array: 32 sources, bleeds and trim sink    1.86         3.105
+Trim DACs: local mirrors and dump current       0.12         1.120
+Bias                                            0.15         0.261
+32 drivers at 400 MS/s                          1.50         0.567
+Clock tree                                      1.00         1.135
+Input registers and decoder                     1.00         0.096
+cal_fsm behind its closed clock gate            0.05         not measured
+Comparator, CMPCLK stopped (0.072 clocked)      0            0.054
+Total                                           5.68         6.34
+==============================================  ===========  ============
+
+The blocks other than the comparator come from the power bench at revision
+947ffde, and the comparator from comparator_power at revision 61dba89. The
+FSM runs as a d_cosim image, which draws no supply current.
+
+7. Results
 ==========
 
 The cell array is drawn, so the zout, step, startup and calib benches simulate
@@ -233,7 +286,7 @@ alternate by about 1.4 LSB from point to point until the edge has passed
 .. image:: whole.png
 .. image:: cell_array.png
 
-7. Limitations
+8. Limitations
 ==============
 
 The drivers, trim DACs and comparator stay schematic with estimated wire
