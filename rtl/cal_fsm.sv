@@ -21,10 +21,11 @@ module cal_fsm #(
     // Schedule in CALCLK periods (32 clk each)
     // -------------------------------------------------------------------------
     localparam int WAIT_CLOCKS  = 4;
-    localparam int CELL_CLOCKS  = 16;
+    localparam int PASS_SLOTS   = 9;
+    localparam int CELL_CLOCKS  = 2 * PASS_SLOTS;
     localparam int TOTAL_CLOCKS = WAIT_CLOCKS + CELL_CLOCKS * NUNITS;
     localparam int COUNT_BITS   = $clog2(TOTAL_CLOCKS + 1);
-    localparam int CELL_BITS    = COUNT_BITS - 4;
+    localparam int CELL_BITS    = $clog2(NUNITS + 1);
 
     localparam logic [6:0] FIRST_TRIAL = 7'd64;
 
@@ -57,14 +58,17 @@ module cal_fsm #(
     // -------------------------------------------------------------------------
     logic [4:0]            phase;
     logic [COUNT_BITS-1:0] count;
-    logic [COUNT_BITS-1:0] index;
     logic [COUNT_BITS-1:0] count_next;
-    logic [COUNT_BITS-1:0] index_next;
     logic [4:0]            phase_next;
     logic                  boundary;
     logic                  active;
     logic                  active_next;
-    logic [3:0]            slot;
+    logic [4:0]            slot;
+    logic [4:0]            slot_next;
+    logic                  last_slot;
+    logic                  second_pass;
+    logic                  second_pass_next;
+    logic [3:0]            position;
     logic [CELL_BITS-1:0]  cell_index;
     logic [CELL_BITS-1:0]  cell_index_next;
     logic                  deciding;
@@ -73,23 +77,33 @@ module cal_fsm #(
     assign phase_next  = phase + 5'd1;
     assign boundary    = (phase == 5'd31);
     assign count_next  = count + 1'b1;
-    assign index       = count - WAIT_CLOCKS;
-    assign index_next  = count_next - WAIT_CLOCKS;
     assign active      = (count >= WAIT_CLOCKS) && (count < TOTAL_CLOCKS);
     assign active_next = (count_next >= WAIT_CLOCKS) && (count_next < TOTAL_CLOCKS);
-    assign slot        = index[3:0];
-    assign cell_index        = index[COUNT_BITS-1:4];
-    assign cell_index_next   = index_next[COUNT_BITS-1:4];
 
-    // Slots 0 and 8 settle after a park or swap change, and fire no comparator.
-    assign deciding  = active && (slot[2:0] != 3'd0);
+    assign last_slot        = (slot == CELL_CLOCKS - 1);
+    assign slot_next        = (active && !last_slot) ? slot + 5'd1 : 5'd0;
+    assign cell_index_next  = (active && last_slot) ? cell_index + 1'b1 : cell_index;
+    assign second_pass      = (slot >= PASS_SLOTS);
+    assign second_pass_next = (slot_next >= PASS_SLOTS);
+    assign position         = second_pass ? 4'(slot - PASS_SLOTS) : slot[3:0];
+
+    // Position 0 of each pass settles after a park or swap change, and fires
+    // no comparator.
+    assign deciding  = active && (position != 4'd0);
     assign finishing = boundary && (count_next == TOTAL_CLOCKS);
 
     // -------------------------------------------------------------------------
-    // Successive approximation
+    // Redundant successive approximation
     // -------------------------------------------------------------------------
+    // Eight decisions a pass on trial steps that sum to 63, so the result
+    // spans 0 to 127 as a binary search does. The preamplifier still carries
+    // about a tenth of the previous trial's difference at the firings, which
+    // can turn the decision after a large step. Each later step falls short of
+    // the sum of the steps after it, so a decision turned within 4 steps of
+    // balance after the 32 step, or within 2 to 3 after the smaller ones, is
+    // taken back by the decisions that follow.
     logic [6:0] code;
-    logic [6:0] mask;
+    logic [6:0] step;
     logic [6:0] result;
     logic [6:0] code_next;
     logic [6:0] pass0;
@@ -98,62 +112,79 @@ module cal_fsm #(
     logic       clear;
     logic       pass_end;
 
-    assign mask      = 7'd1 << (3'd7 - slot[2:0]);
+    always_comb
+        case (position)
+            4'd1:    step = 7'd32;
+            4'd2:    step = 7'd12;
+            4'd3:    step = 7'd8;
+            4'd4:    step = 7'd5;
+            4'd5:    step = 7'd3;
+            4'd6:    step = 7'd2;
+            default: step = 7'd1;
+        endcase
+
     assign majority  = (samples[0] & samples[1]) | (samples[0] & samples[2]) | (samples[1] & samples[2]);
 
     // CMP high means the cell is too large in pass 0 and too small in pass 1.
     assign clear     = majority ^ swap;
-    assign result    = clear ? (code & ~mask) : code;
-    assign code_next = result | (mask >> 1);
+    assign code_next = clear ? code - step : code + step;
+    assign result    = clear ? code - 7'd1 : code;
 
     // Pass end, watched by the cosim wrapper
-    assign pass_end  = boundary && deciding && (slot[2:0] == 3'd7);
+    assign pass_end  = boundary && deciding && (position == 4'd8);
 
     // -------------------------------------------------------------------------
     // Registers behind the gate
     // -------------------------------------------------------------------------
     always_ff @(posedge gclk or negedge reset_n)
         if (!reset_n) begin
-            phase    <= '0;
-            count    <= '0;
-            code     <= FIRST_TRIAL;
-            pass0    <= '0;
-            samples  <= '0;
-            trim     <= {NUNITS{8'd128}};
-            park     <= '0;
-            parkr    <= 1'b0;
-            swap     <= 1'b0;
-            hold     <= 1'b0;
-            cmpclk   <= 1'b0;
-            cal_done <= 1'b0;
+            phase      <= '0;
+            count      <= '0;
+            slot       <= '0;
+            cell_index <= '0;
+            code       <= FIRST_TRIAL;
+            pass0      <= '0;
+            samples    <= '0;
+            trim       <= {NUNITS{8'd128}};
+            park       <= '0;
+            parkr      <= 1'b0;
+            swap       <= 1'b0;
+            hold       <= 1'b0;
+            cmpclk     <= 1'b0;
+            cal_done   <= 1'b0;
         end else begin
             phase <= phase_next;
             hold  <= ~finishing;
             parkr <= ~finishing;
 
-            // Three firings at phases 16, 20 and 24, each sampled 7.5 ns later
-            cmpclk <= deciding && (phase_next >= 5'd16) && (phase_next <= 5'd27) && !phase_next[1];
+            // Three firings at phases 12, 20 and 28, each sampled 7.5 ns later.
+            // The firings are 20 ns apart because the latch's reset kicks the
+            // preamplifier outputs by up to 3 search steps at ff_1v98_85c, and
+            // 10 ns later that kick still turned the next firing.
+            cmpclk <= deciding && (phase_next >= 5'd12) && (phase_next[2:1] == 2'b10);
 
             case (phase)
-                5'd18:   samples[0] <= cmp;
+                5'd14:   samples[0] <= cmp;
                 5'd22:   samples[1] <= cmp;
-                5'd26:   samples[2] <= cmp;
+                5'd30:   samples[2] <= cmp;
                 default: ;
             endcase
 
             if (boundary) begin
-                count    <= count_next;
-                cal_done <= finishing;
-                swap     <= active_next && index_next[3];
-                park     <= '0;
+                count      <= count_next;
+                slot       <= slot_next;
+                cell_index <= cell_index_next;
+                cal_done   <= finishing;
+                swap       <= active_next && second_pass_next;
+                park       <= '0;
                 if (active_next)
                     park[cell_index_next] <= 1'b1;
 
                 if (deciding) begin
-                    if (slot[2:0] != 3'd7) begin
+                    if (position != 4'd8) begin
                         code       <= code_next;
                         trim[cell_index] <= {code_next, 1'b0};
-                    end else if (!slot[3]) begin
+                    end else if (!second_pass) begin
                         pass0      <= result;
                         code       <= FIRST_TRIAL;
                         trim[cell_index] <= {FIRST_TRIAL, 1'b0};

@@ -55,34 +55,47 @@ module cal_fsm_tb;
     // -------------------------------------------------------------------------
     // Balance points and offset are in search steps (two trim LSB). The offset
     // sits at the comparator input, so the swap reverses its sign on the cell.
+    // A firing less than 100 ns after the previous trial's carries the memory
+    // fraction of that trial's difference, as the preamplifier does.
     real balance [NUNITS];
     real offset;
+    real memory;
     int  flip_second;
+    int  wrong_position;
     int  unknown_cmp;
     int  firing;
+    real trial_difference;
+    real prior_difference;
+    real last_firing;
 
-    function automatic logic decide();
-        real difference;
-        int  parked;
-        parked = -1;
+    function automatic int parked_cell();
+        parked_cell = -1;
         for (int k = 0; k < NUNITS; k++)
             if (park[k])
-                parked = k;
-        if (parked < 0)
-            return 1'b0;
-        difference = trim_of(parked) / 2.0 - balance[parked];
-        if (swap)
-            difference = -difference;
-        return (difference + offset) > 0.0;
+                parked_cell = k;
     endfunction
 
     // The SR latch shows the wrong answer until 5 ns after the firing, so an
     // early sample fails the search.
     always @(posedge cmpclk) begin : latch
         logic decision;
-        decision = decide();
-        firing   = (firing + 1) % 3;
+        real  difference;
+        int   parked;
+        parked     = parked_cell();
+        difference = (parked < 0) ? 0.0 : trim_of(parked) / 2.0 - balance[parked];
+        if (swap)
+            difference = -difference;
+        if ($realtime - last_firing > 30.0) begin
+            prior_difference = ($realtime - last_firing < 100.0) ? trial_difference : difference;
+            trial_difference = difference;
+        end
+        last_firing = $realtime;
+        difference  = difference + memory * (prior_difference - difference);
+        decision    = (parked >= 0) && (difference + offset) > 0.0;
+        firing      = (firing + 1) % 3;
         if (flip_second != 0 && firing == 2)
+            decision = ~decision;
+        if (wrong_position != 0 && dut.fsm.position == wrong_position)
             decision = ~decision;
         cmp = ~decision;
         #4.0;
@@ -133,10 +146,15 @@ module cal_fsm_tb;
 
     initial begin
         string text;
-        offset      = 0.0;
-        flip_second = 0;
-        unknown_cmp = 0;
-        firing      = 0;
+        offset           = 0.0;
+        memory           = 0.0;
+        flip_second      = 0;
+        wrong_position   = 0;
+        unknown_cmp      = 0;
+        firing           = 0;
+        trial_difference = 0.0;
+        prior_difference = 0.0;
+        last_firing      = -1000.0;
         for (int k = 0; k < NUNITS; k++) begin
             real value;
             value = 64.0;
@@ -144,7 +162,9 @@ module cal_fsm_tb;
             balance[k] = value;
         end
         void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("memory=%f", memory));
         void'($value$plusargs("flip_second=%d", flip_second));
+        void'($value$plusargs("wrong_position=%d", wrong_position));
         void'($value$plusargs("unknown_cmp=%d", unknown_cmp));
 
         // Reset asserted between clock edges
@@ -160,7 +180,7 @@ module cal_fsm_tb;
         #0.7 rst_n = 1'b1;
         released    = $realtime;
         gated_edges = 0;
-        limit = 4 + 16 * NUNITS + 8;
+        limit = 4 + 18 * NUNITS + 8;
         fork
             wait (cal_done === 1'b1);
             #(limit * CALCLK_PERIOD);
