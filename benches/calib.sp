@@ -97,12 +97,14 @@ rrn REFN VSS 25
 * window in which the reference is parked and REFP carries its bleed alone.
 * The drivers latch T low at 0.9 us, so both base windows must agree to a
 * small fraction of a cell.
-.meas tran outp_base_pre  avg i(vmp) from=1.05u to=1.15u
-.meas tran outp_base_post avg i(vmp) from=7.80u to=7.85u
+.meas tran outp_base_pre  avg i(vmp) from=2.20u to=2.30u
+.meas tran outp_base_post avg i(vmp) from=9.25u to=9.30u
 .meas tran refp_bleed     avg i(vmr) from=4.00u to=4.05u
 .meas tran base_shift_cells param='(outp_base_pre-outp_base_post)*31/1m'
 
-* Readout before trim (FSM in reset, every trim at mid code)
+* Readout before trim, FSM in reset and every trim at mid code. The base and
+* cell windows start 2 us after the ramp, the startup row's limit, so that the
+* bias and trim currents have settled. ref_settle_pct checks this on REFP.
 .meas tran cell0_pre avg i(vmp) from={t_pre0_from} to={t_pre0_to}
 .meas tran ref0_pre  avg i(vmr) from={t_pre0_from} to={t_pre0_to}
 .meas tran cell1_pre avg i(vmp) from={t_pre1_from} to={t_pre1_to}
@@ -169,6 +171,7 @@ rrn REFN VSS 25
 .meas tran trim2_code param='1*(t2b0>0.8)+2*(t2b1>0.8)+4*(t2b2>0.8)+8*(t2b3>0.8)+16*(t2b4>0.8)+32*(t2b5>0.8)+64*(t2b6>0.8)+128*(t2b7>0.8)'
 .meas tran trim3_code param='1*(t3b0>0.8)+2*(t3b1>0.8)+4*(t3b2>0.8)+8*(t3b3>0.8)+16*(t3b4>0.8)+32*(t3b5>0.8)+64*(t3b6>0.8)+128*(t3b7>0.8)'
 
+.meas tran ref_settle_pct param='100*max(max(abs(ref0_pre-ref3_post),abs(ref1_pre-ref3_post)),max(abs(ref2_pre-ref3_post),abs(ref3_pre-ref3_post)))/abs(ref3_post-refp_bleed)'
 .meas tran spread_pct param='100*max(max(abs(error0_pre),abs(error1_pre)),max(abs(error2_pre),abs(error3_pre)))'
 .meas tran trim_error_pct param='100*max(max(abs(error0_post),abs(error1_post)),max(abs(error2_post),abs(error3_post)))'
 

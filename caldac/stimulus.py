@@ -35,11 +35,14 @@ STEP_LATENCY    = 1
 
 RAMP            = 200e-9
 CALIB_T0        = 202.5e-9     # first CLK edge, VDDD up at 200 ns
-CALIB_RELEASE   = 2.2025e-6     # first edge 2 us after the ramp, seen 2.0013 us after it
+SETTLED         = 2.2e-6       # bias and trim currents settled, 2 us after the ramp
+CALIB_RELEASE   = 3.0025e-6    # after the readout before trim, seen 2.8013 us after the ramp
 WINDOW          = 150e-9
 WINDOW_SETTLE   = 100e-9
-PRE_START       = 1.2e-6
-POST_START      = 7.9e-6
+BASE_PRE        = 100e-9
+BASE_POST       = 50e-9
+PRE_START       = 2.35e-6
+POST_START      = 9.35e-6
 CALIB_CELLS     = 4
 STATE_LATCH     = 0.9e-6       # every driver takes T low before the base window
 BURST_EDGES     = (-1, 0)      # rising edges of CLK around a readout latch
@@ -279,9 +282,18 @@ def calib_windows():
     return windows
 
 
+def calib_bases():
+    """IOUTP with every T low, before and after calibration."""
+    return {
+        "pre": {"from": SETTLED, "to": SETTLED + BASE_PRE},
+        "post": {"from": POST_START - 2 * BASE_POST, "to": POST_START - BASE_POST},
+    }
+
+
 def calib():
     t0 = CALIB_T0
     windows = calib_windows()
+    bases = calib_bases()
     t_stop = windows[-1]["to"]
 
     def edge_of(time):
@@ -312,7 +324,7 @@ def calib():
     bursts = [latch + offset for latch in latches for offset in BURST_EDGES]
     cards += ["", "* clock bursts around the readout latch edges and the state latch"]
     cards.append(driven_pin("CLK", burst_points(t0, bursts), CLOCK_OHMS))
-    cards += ["", "* reset release launched on a falling edge, seen at 2.2 us"]
+    cards += ["", "* reset release launched on a falling edge, seen at 3.0 us"]
     cards.append(driven_pin("RST_N", logic_points(0, [(release, 1)]),
                             DATA_OHMS))
 
@@ -337,6 +349,7 @@ def calib():
         "clock_edges": [t0 + n * PERIOD for n in sorted(set(bursts))],
         "state_latch": STATE_LATCH,
         "windows": windows,
+        "bases": bases,
         "t_stop": t_stop,
     })
     return Fragment("calib", "supply ramp, clock, reset and readout of calib",

@@ -2,6 +2,7 @@
 # test_stimulus.py : tests of the bench pin drivers and metadata
 # ==============================================================================
 
+import pathlib
 import re
 
 import numpy as np
@@ -9,6 +10,7 @@ import pytest
 
 from caldac import stimulus
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 2.5e-9
 HALF_EDGE = 25e-12
 TOLERANCE = 1e-14
@@ -249,9 +251,28 @@ def test_calib_windows_and_params(calib):
         assert values[f"t_{window['name']}_to"] == pytest.approx(window["to"])
         assert window["to"] - window["latch"] == pytest.approx(150e-9)
         assert window["from"] - window["latch"] == pytest.approx(100e-9)
-    assert meta["windows"][0]["latch"] == pytest.approx(1.2e-6)
-    assert meta["windows"][4]["latch"] == pytest.approx(7.9e-6)
+    assert meta["windows"][0]["latch"] == pytest.approx(2.35e-6)
+    assert meta["windows"][4]["latch"] == pytest.approx(9.35e-6)
     assert values["t_stop"] >= meta["windows"][-1]["to"]
+
+
+def test_calib_deck_reads_the_base_windows(calib):
+    deck = (ROOT / "benches" / "calib.sp").read_text()
+    for phase, base in calib.meta["bases"].items():
+        found = re.search(rf"^\.meas tran outp_base_{phase}\s+avg i\(vmp\) from=(\S+)u to=(\S+)u$", deck, re.M)
+        assert found, f"no outp_base_{phase} window in the calib deck"
+        assert float(found.group(1)) * 1e-6 == pytest.approx(base["from"])
+        assert float(found.group(2)) * 1e-6 == pytest.approx(base["to"])
+
+
+def test_calib_readout_before_trim_after_startup_and_before_release(calib):
+    meta = calib.meta
+    settled = 200e-9 + 2e-6
+    before = [w for w in meta["windows"] if w["name"].startswith("pre")]
+    assert meta["bases"]["pre"]["from"] >= settled - TOLERANCE
+    assert all(w["from"] >= settled for w in before)
+    assert meta["bases"]["pre"]["to"] <= before[0]["latch"]
+    assert before[-1]["to"] < meta["reset_release"]
 
 
 def test_calib_readout_one_net_at_a_time(calib):
@@ -263,7 +284,7 @@ def test_calib_readout_one_net_at_a_time(calib):
             high = [net for net, points in waves.items()
                     if level_at(points, instant) == "{vdd}"]
             assert high == [window["net"]]
-    gaps = [1.0e-6, 2.0e-6, 5.0e-6, 7.8e-6]
+    gaps = [1.0e-6, 2.25e-6, 5.0e-6, 9.27e-6]
     for instant in gaps:
         assert all(level_at(points, instant) == "0"
                    for points in waves.values())
@@ -307,7 +328,7 @@ def test_wrong_code_count_fails():
 def test_calib_drivers_latch_low_before_the_base_window(calib):
     clock, _ = pin_wave(calib.text, "CLK")
     rises = [t for t, level, _ in crossings(clock) if level == "{vdd}"]
-    base_start = 1.05e-6
+    base_start = calib.meta["bases"]["pre"]["from"]
     early = [t for t in rises if t < base_start]
     assert early, "no clock edge before the base window"
     assert any(t == pytest.approx(stimulus.STATE_LATCH, abs=TOLERANCE) for t in early)
