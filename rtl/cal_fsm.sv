@@ -98,10 +98,9 @@ module cal_fsm #(
     // Eight decisions a pass on trial steps that sum to 63, so the result
     // spans 0 to 127 as a binary search does. The preamplifier still carries
     // about a tenth of the previous trial's difference at the firings, which
-    // can turn the decision after a large step. Each later step falls short of
-    // the sum of the steps after it, so a decision turned within 4 steps of
-    // balance after the 32 step, or within 2 to 3 after the smaller ones, is
-    // taken back by the decisions that follow.
+    // can turn the decision after the 32 step. A wrong decision at position
+    // 2, 3 or 4 is taken back by the later ones while its trial lies within 8,
+    // 4 or 2 steps of balance.
     logic [6:0] code;
     logic [6:0] step;
     logic [6:0] result;
