@@ -113,6 +113,13 @@ def expected_trim(balance, offset, memory=0.0, search=redundant_search):
     return first + second + 1, first, second
 
 
+def test_redundant_search_equals_binary_for_an_ideal_comparator():
+    for hundredth in range(-300, 13100, 7):
+        balance = hundredth / 100
+        for offset in (0.0, 0.37, -1.3):
+            assert expected_trim(balance, offset) == expected_trim(balance, offset, search=binary_search)
+
+
 @pytest.fixture(scope="module")
 def images(tmp_path_factory):
     if not KIT_VERILOG.is_dir():
