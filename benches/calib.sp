@@ -98,7 +98,7 @@ rrn REFN VSS 25
 * The drivers latch T low at 0.9 us, so both base windows must agree to a
 * small fraction of a cell.
 .meas tran outp_base_pre  avg i(vmp) from=2.20u to=2.30u
-.meas tran outp_base_post avg i(vmp) from=9.25u to=9.30u
+.meas tran outp_base_post avg i(vmp) from=9.90u to=9.95u
 .meas tran refp_bleed     avg i(vmr) from=4.00u to=4.05u
 .meas tran base_shift_cells param='(outp_base_pre-outp_base_post)*31/1m'
 

@@ -21,7 +21,7 @@ module cal_fsm #(
     // Schedule in CALCLK periods (32 clk each)
     // -------------------------------------------------------------------------
     localparam int WAIT_CLOCKS  = 4;
-    localparam int PASS_SLOTS   = 9;
+    localparam int PASS_SLOTS   = 10;
     localparam int CELL_CLOCKS  = 2 * PASS_SLOTS;
     localparam int TOTAL_CLOCKS = WAIT_CLOCKS + CELL_CLOCKS * NUNITS;
     localparam int COUNT_BITS   = $clog2(TOTAL_CLOCKS + 1);
@@ -87,25 +87,24 @@ module cal_fsm #(
     assign second_pass_next = (slot_next >= PASS_SLOTS);
     assign position         = second_pass ? 4'(slot - PASS_SLOTS) : slot[3:0];
 
-    // Position 0 of each pass settles after a park or swap change, and fires
-    // no comparator.
-    assign deciding  = active && (position != 4'd0);
+    // Position 0 of each pass settles after a park or swap change. Positions 2
+    // and 4 hold the trial that follows the 32 and 16 steps for one more slot,
+    // because the preamplifier still carries about a tenth of the previous
+    // trial's difference 50 ns after a step (three steps after the 32 step at
+    // ss_1v62_m40c), which a binary search cannot take back. None of the three
+    // fires the comparator.
+    assign deciding  = active && (position != 4'd0) && (position != 4'd2) && (position != 4'd4);
     assign finishing = boundary && (count_next == TOTAL_CLOCKS);
 
     // -------------------------------------------------------------------------
-    // Redundant successive approximation
+    // Successive approximation
     // -------------------------------------------------------------------------
-    // Eight decisions a pass on trial steps that sum to 63, so the result
-    // spans 0 to 127 as a binary search does. The preamplifier still carries
-    // about a tenth of the previous trial's difference at the firings, which
-    // can turn the decision after the 32 step. A wrong decision at position
-    // 2, 3 or 4 is taken back by the later ones while its trial lies within 8,
-    // 4 or 2 steps of balance.
     logic [6:0] code;
-    logic [6:0] step;
+    logic [6:0] mask;
     logic [6:0] result;
     logic [6:0] code_next;
     logic [6:0] pass0;
+    logic [2:0] bit_index;
     logic [2:0] samples;
     logic       majority;
     logic       clear;
@@ -113,24 +112,25 @@ module cal_fsm #(
 
     always_comb
         case (position)
-            4'd1:    step = 7'd32;
-            4'd2:    step = 7'd12;
-            4'd3:    step = 7'd8;
-            4'd4:    step = 7'd5;
-            4'd5:    step = 7'd3;
-            4'd6:    step = 7'd2;
-            default: step = 7'd1;
+            4'd1:    bit_index = 3'd6;
+            4'd3:    bit_index = 3'd5;
+            4'd5:    bit_index = 3'd4;
+            4'd6:    bit_index = 3'd3;
+            4'd7:    bit_index = 3'd2;
+            4'd8:    bit_index = 3'd1;
+            default: bit_index = 3'd0;
         endcase
 
+    assign mask      = 7'd1 << bit_index;
     assign majority  = (samples[0] & samples[1]) | (samples[0] & samples[2]) | (samples[1] & samples[2]);
 
     // CMP high means the cell is too large in pass 0 and too small in pass 1.
     assign clear     = majority ^ swap;
-    assign code_next = clear ? code - step : code + step;
-    assign result    = clear ? code - 7'd1 : code;
+    assign result    = clear ? (code & ~mask) : code;
+    assign code_next = result | (mask >> 1);
 
     // Pass end, watched by the cosim wrapper
-    assign pass_end  = boundary && deciding && (position == 4'd8);
+    assign pass_end  = boundary && deciding && (position == 4'd9);
 
     // -------------------------------------------------------------------------
     // Registers behind the gate
@@ -156,15 +156,16 @@ module cal_fsm #(
             hold  <= ~finishing;
             parkr <= ~finishing;
 
-            // Three firings at phases 12, 20 and 28, each sampled 7.5 ns later.
-            // The firings are 20 ns apart because the latch's reset kicks the
-            // preamplifier outputs by up to 3 search steps at ff_1v98_85c, and
-            // 10 ns later that kick still turned the next firing.
-            cmpclk <= deciding && (phase_next >= 5'd12) && (phase_next[2:1] == 2'b10);
+            // Three firings at phases 16, 22 and 28, each sampled 7.5 ns later.
+            // They are 15 ns apart because the latch's reset kicks the
+            // preamplifier outputs by about 3 search steps at ff_1v98_85c,
+            // enough to turn a firing 10 ns later.
+            cmpclk <= deciding && ((phase_next[4:1] == 4'd8) || (phase_next[4:1] == 4'd11) ||
+                                   (phase_next[4:1] == 4'd14));
 
             case (phase)
-                5'd14:   samples[0] <= cmp;
-                5'd22:   samples[1] <= cmp;
+                5'd18:   samples[0] <= cmp;
+                5'd24:   samples[1] <= cmp;
                 5'd30:   samples[2] <= cmp;
                 default: ;
             endcase
@@ -180,7 +181,7 @@ module cal_fsm #(
                     park[cell_index_next] <= 1'b1;
 
                 if (deciding) begin
-                    if (position != 4'd8) begin
+                    if (position != 4'd9) begin
                         code       <= code_next;
                         trim[cell_index] <= {code_next, 1'b0};
                     end else if (!second_pass) begin

@@ -61,9 +61,9 @@ module cal_fsm_tb;
     real offset;
     real memory;
     int  flip_second;
-    int  wrong_position;
     int  unknown_cmp;
     int  firing;
+    int  firings;
     real trial_difference;
     real prior_difference;
     real last_firing;
@@ -93,9 +93,8 @@ module cal_fsm_tb;
         difference  = difference + memory * (prior_difference - difference);
         decision    = (parked >= 0) && (difference + offset) > 0.0;
         firing      = (firing + 1) % 3;
+        firings++;
         if (flip_second != 0 && firing == 2)
-            decision = ~decision;
-        if (wrong_position != 0 && dut.fsm.position == wrong_position)
             decision = ~decision;
         cmp = ~decision;
         #4.0;
@@ -149,9 +148,9 @@ module cal_fsm_tb;
         offset           = 0.0;
         memory           = 0.0;
         flip_second      = 0;
-        wrong_position   = 0;
         unknown_cmp      = 0;
         firing           = 0;
+        firings          = 0;
         trial_difference = 0.0;
         prior_difference = 0.0;
         last_firing      = -1000.0;
@@ -164,7 +163,6 @@ module cal_fsm_tb;
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("memory=%f", memory));
         void'($value$plusargs("flip_second=%d", flip_second));
-        void'($value$plusargs("wrong_position=%d", wrong_position));
         void'($value$plusargs("unknown_cmp=%d", unknown_cmp));
 
         // Reset asserted between clock edges
@@ -180,7 +178,7 @@ module cal_fsm_tb;
         #0.7 rst_n = 1'b1;
         released    = $realtime;
         gated_edges = 0;
-        limit = 4 + 18 * NUNITS + 8;
+        limit = 4 + 20 * NUNITS + 8;
         fork
             wait (cal_done === 1'b1);
             #(limit * CALCLK_PERIOD);
@@ -215,6 +213,7 @@ module cal_fsm_tb;
         $display("gated_edges_reset = %0d", edges_reset + gated_edges);
         $display("gated_edges_cal = %0d", edges_cal);
         $display("gated_edges_done = %0d", edges_done);
+        $display("firings = %0d", firings);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         $display("end of cal_fsm_tb");

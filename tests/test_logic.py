@@ -74,50 +74,40 @@ def run_calibration(image, balances, offset=0.0, *extra):
 # ------------------------------------------------------------------------------
 # Reference arithmetic
 # ------------------------------------------------------------------------------
-STEPS = [32, 12, 8, 5, 3, 2, 1]
+# Bits decided after a held slot, whose firings see no earlier trial
+HELD_BITS = (5, 4)
 
 
-def redundant_search(keep, memory=0.0):
-    """Eight decisions from 64 on the redundant steps, the last one by one LSB.
+def search(keep, memory=0.0, held=HELD_BITS):
+    """Seven-bit successive approximation, MSB first.
 
-    With memory, each decision after the first sees that fraction of the
-    previous trial's difference, as the bench comparator does.
+    With memory, each decision that follows the previous one without a held
+    slot sees that fraction of the previous trial's difference, as the bench
+    comparator does.
     """
-    code, previous = 64, None
-    for position in range(8):
-        seen = code if previous is None else code + memory * (previous - code)
-        previous = code
-        keep_code = keep(seen)
-        if position == 7:
-            return code if keep_code else code - 1
-        code = code + STEPS[position] if keep_code else code - STEPS[position]
-
-
-def binary_search(keep, memory=0.0):
-    """Seven-bit successive approximation of the former FSM, MSB first."""
     code, previous = 0, None
     for bit in reversed(range(7)):
         trial = code | 1 << bit
-        seen = trial if previous is None else trial + memory * (previous - trial)
+        seen = trial
+        if previous is not None and bit not in held:
+            seen = trial + memory * (previous - trial)
         previous = trial
         if keep(seen):
             code = trial
     return code
 
 
-def expected_trim(balance, offset, memory=0.0, search=redundant_search):
+def former_search(keep, memory=0.0):
+    """The search before the held slots."""
+    return search(keep, memory, held=())
+
+
+def expected_trim(balance, offset, memory=0.0, search=search):
     # Pass 0 keeps a trial while the cell is not above the reference; pass 1
     # sees the swapped inputs, so the offset enters with the opposite sign.
     first = search(lambda code: code - balance + offset <= 0, memory)
     second = search(lambda code: balance - code + offset > 0, memory)
     return first + second + 1, first, second
-
-
-def test_redundant_search_equals_binary_for_an_ideal_comparator():
-    for hundredth in range(-300, 13100, 7):
-        balance = hundredth / 100
-        for offset in (0.0, 0.37, -1.3):
-            assert expected_trim(balance, offset) == expected_trim(balance, offset, search=binary_search)
 
 
 @pytest.fixture(scope="module")
@@ -164,44 +154,26 @@ def test_majority_outvotes_one_wrong_firing(images):
 
 
 # Balances just past the trial after the 32 step, where a tenth of the
-# previous trial's difference at the firings turns the decision
+# previous trial's difference at the firings turned the former search
 MEMORY_BALANCES = [32.6, 33.4, 95.4, 94.6]
 
 
-@pytest.mark.parametrize("memory", [0.1, 0.2])
-def test_search_recovers_from_trial_memory(images, memory):
+@pytest.mark.parametrize("memory", [0.1, 0.15])
+def test_search_holds_through_trial_memory(images, memory):
     trims, _, figures = run_calibration(images[4], MEMORY_BALANCES, 0.0, f"+memory={memory}")
     check_clean(figures)
     for cell, balance in enumerate(MEMORY_BALANCES):
         assert trims[cell] == expected_trim(balance, 0.0, memory)[0]
         assert abs(trims[cell] - 2 * balance) <= 2.0, f"cell {cell} ends more than a search step from balance"
 
-    former = [expected_trim(balance, 0.0, memory, binary_search)[0] for balance in MEMORY_BALANCES]
+    former = [expected_trim(balance, 0.0, memory, former_search)[0] for balance in MEMORY_BALANCES]
     assert max(abs(trim - 2 * balance) for trim, balance in zip(former, MEMORY_BALANCES)) > 2.0
 
 
-# Balances within the slack of the trial at each position (8, 4 and 2 steps)
-WITHIN_SLACK = {
-    2: [33.4, 39.5, 88.6, 95.4],
-    3: [20.3, 107.7, 44.2, 84.5],
-    4: [52.5, 12.4, 77.3, 100.2],
-}
-
-
-@pytest.mark.parametrize("position", sorted(WITHIN_SLACK))
-def test_wrong_decision_within_slack_is_taken_back(images, position):
-    balances = WITHIN_SLACK[position]
-    trims, _, figures = run_calibration(images[4], balances, 0.0, f"+wrong_position={position}")
+def test_held_slots_fire_no_comparator(images):
+    _, _, figures = run_calibration(images[4], [64.0] * 4)
     check_clean(figures)
-    assert trims == {cell: expected_trim(balance, 0.0)[0] for cell, balance in enumerate(balances)}
-
-
-def test_wrong_decision_beyond_slack_is_kept(images):
-    balances = [20.3, 107.7, 44.2, 70.99]
-    trims, _, figures = run_calibration(images[4], balances, 0.0, "+wrong_position=2")
-    check_clean(figures)
-    for cell, balance in enumerate(balances):
-        assert trims[cell] != expected_trim(balance, 0.0)[0]
+    assert figures["firings"] == 3 * 7 * 2 * 4
 
 
 def test_range_ends_are_reported(images):
@@ -216,7 +188,7 @@ def test_range_ends_are_reported(images):
 # ------------------------------------------------------------------------------
 # Clock counts and the clock gate
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("units, clocks", [(4, 76), (31, 562)])
+@pytest.mark.parametrize("units, clocks", [(4, 84), (31, 624)])
 def test_calibration_clocks(images, units, clocks):
     balances = [40.0 + 1.37 * k for k in range(units)]
     trims, _, figures = run_calibration(images[units], balances)

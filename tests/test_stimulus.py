@@ -252,7 +252,7 @@ def test_calib_windows_and_params(calib):
         assert window["to"] - window["latch"] == pytest.approx(150e-9)
         assert window["from"] - window["latch"] == pytest.approx(100e-9)
     assert meta["windows"][0]["latch"] == pytest.approx(2.35e-6)
-    assert meta["windows"][4]["latch"] == pytest.approx(9.35e-6)
+    assert meta["windows"][4]["latch"] == pytest.approx(10.0e-6)
     assert values["t_stop"] >= meta["windows"][-1]["to"]
 
 
@@ -284,7 +284,7 @@ def test_calib_readout_one_net_at_a_time(calib):
             high = [net for net, points in waves.items()
                     if level_at(points, instant) == "{vdd}"]
             assert high == [window["net"]]
-    gaps = [1.0e-6, 2.25e-6, 5.0e-6, 9.27e-6]
+    gaps = [1.0e-6, 2.25e-6, 5.0e-6, 9.92e-6]
     for instant in gaps:
         assert all(level_at(points, instant) == "0"
                    for points in waves.values())
