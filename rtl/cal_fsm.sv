@@ -88,11 +88,10 @@ module cal_fsm #(
     assign position         = second_pass ? 4'(slot - PASS_SLOTS) : slot[3:0];
 
     // Position 0 of each pass settles after a park or swap change. Positions 2
-    // and 4 hold the trial that follows the 32 and 16 steps for one more slot,
-    // because the preamplifier still carries about a tenth of the previous
-    // trial's difference 50 ns after a step (three steps after the 32 step at
-    // ss_1v62_m40c), which a binary search cannot take back. None of the three
-    // fires the comparator.
+    // and 4 hold the trial after the 32 and 16 steps for one more slot,
+    // because 50 ns after a step the preamplifier still carries about a tenth
+    // of the previous trial's difference, which a binary search cannot take
+    // back. None of the three fires the comparator.
     assign deciding  = active && (position != 4'd0) && (position != 4'd2) && (position != 4'd4);
     assign finishing = boundary && (count_next == TOTAL_CLOCKS);
 

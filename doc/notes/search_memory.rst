@@ -5,24 +5,24 @@ Note: the search decided on an unsettled preamplifier
 1. Failure
 ==========
 
-The former search took seven binary decisions a pass, each the majority of
-three firings 40, 50 and 60 ns after the trial code changed. The comparator
-bench was given cases in which one trial's difference is held for 120 ns and
-then steps to the next trial's, firing as the FSM fires (signoff sim of
+The search took seven binary decisions a pass, each the majority of three
+firings 40, 50 and 60 ns after the trial code changed. The comparator bench
+was given cases in which one trial's difference is held for 120 ns and then
+steps to the next trial's, firing as the FSM fired (signoff sim of
 comparator, schematic, working copy before revision bab7e3d). When the
 difference stepped from 31 search steps to one step of the other sign, the
 decision was wrong in every case at ss_1v62_m40c and tt_1v80_27c, with SWAP
 low and high. The table below counts the wrong firings and decisions of those
 four cases and of sixteen cases that end two to nine steps from balance.
 
-==============  ==================  ==================  ========================
-Corner          32-step cases,      Other cases,        Half-step cases,
-                firings / decisions firings / decisions decisions
-==============  ==================  ==================  ========================
-tt_1v80_27c     10 of 12 / 4 of 4   0 of 48 / 0 of 16   2 of 12
-ss_1v62_m40c    12 of 12 / 4 of 4   0 of 48 / 0 of 16   0 of 12
-ff_1v98_85c     7 of 12 / 2 of 4    8 of 48 / 4 of 16   5 of 12
-==============  ==================  ==================  ========================
+==============  ===================  ===================  =================
+Corner          32-step cases,       Other cases,         Half-step cases,
+                firings / decisions  firings / decisions  decisions
+==============  ===================  ===================  =================
+tt_1v80_27c     10 of 12 / 4 of 4    0 of 48 / 0 of 16    2 of 12
+ss_1v62_m40c    12 of 12 / 4 of 4    0 of 48 / 0 of 16    0 of 12
+ff_1v98_85c     7 of 12 / 2 of 4     8 of 48 / 4 of 16    5 of 12
+==============  ===================  ===================  =================
 
 A binary search cannot take such a decision back, and the swap does not cancel
 it because the residue pulls the same way in both passes. A search that meets
@@ -43,54 +43,70 @@ and no trial change, the preamplifier read +10.2 mV before the first firing
 and -1.4 mV before the second, 10 ns later, so the firings gave 1, 0 and 0.
 The latch's reset kicks the preamplifier outputs by about 11 mV, three search
 steps at the ff gain of 11.8, and 10 ns is one chain time constant (9.6 ns)
-there. The half-step cases show the same kick at every corner.
+there.
 
-3. Fix
+3. First fix, rejected
+======================
+
+Revisions bab7e3d to 0cf9aa7 took eight decisions a pass on trial steps of
+32, 12, 8, 5, 3, 2 and 1, which take back a wrong decision at the second,
+third or fourth position while its trial lies within 8, 4 or 2 steps of
+balance, with firings 30, 50 and 70 ns after each step. The comparator bench
+then decided every case right that ends one step outside that slack, at
+every corner. In calib (``signoff sim --samples 2 -j 2``), tt_1v80_27c gave
+trim_error_pct 0.087 and 0.183 % and ss_1v62_m40c 0.144 and 0.266 %, where
+revision d390700 gives 0.143 and 0.061 % at ss on the same two samples. A copy
+of calib that wrote the comparator nodes (ss, sample 2) showed why. The
+additions of 5, 3 and 2 carry through several bits, and at the sixth decision
+of cell 1 the trim code went from 94 to 100, across a boundary of the trim
+DAC's upper segment. The sense difference jumped by 10.7 mV against a
+settled change of 1.9 mV, and the preamplifier still read +3.1 mV at 50 ns
+against about -18 mV settled. The decision was wrong with no slack left, and
+the cell ended 3 steps low. A binary search changes only the decided bit and
+the next one, and reaches the upper segment only in its first three
+decisions.
+
+4. Fix
 ======
 
-Each pass now takes eight decisions, on trial steps of 32, 12, 8, 5, 3, 2 and
-1 from 64 and a last decision by one code. The steps sum to 63, so the result
-spans 0 to 127 as before and equals the binary result for an ideal
-comparator at every balance. A wrong decision at the second, third or fourth
-position is taken back while its trial lies within 8, 4 or 2 steps of
-balance, which covers the residue of about 3.2 steps after the 32 step with
-more than twice the margin. A cell takes 18 calibration clocks, so the
-transistor bench finishes in 76 clocks and the 31 cells in 562, against 160
-and 4096.
+The search is binary again, with seven decisions a pass. The trials that
+follow the 32 and 16 steps are held for one more slot without firing, so
+those decisions come 120 to 150 ns after the step, and the firings come 40,
+55 and 70 ns after every step. The middle firing at 55 ns carries about 7 %
+of the previous difference at ss, which turns a decision only within 0.6
+steps of balance after the 8 step, and the 15 ns between firings lets the
+reset kick decay for one and a half chain time constants at ff. A cell takes
+20 calibration clocks (one park settle, seven decisions and two held slots
+a pass), so the transistor bench finishes in 84 clocks and the 31 cells in
+624, against 160 and 4096.
 
-The three firings now come 30, 50 and 70 ns after the code change, 20 ns
-apart, to let the kick of each reset decay for two chain time constants at
-ff before the next firing. The middle firing is unchanged, so the residue
-that sets the majority stays that of the 50 ns firing.
-
-4. Results
+5. Results
 ==========
 
-The comparator bench of revision bab7e3d fires at 30, 50 and 70 ns. Its
-relied-on cases end one step outside the slack of each trial step (9 steps
-after the 32 step, 5 after 12, 3 after 8 and 2 after 5), with SWAP low and
-high. The table below gives its figures (signoff sim of comparator,
-schematic).
+The comparator bench of revision a62cab0 fires at 40, 55 and 70 ns. Its
+relied-on cases are those the FSM meets, each ending one step from balance:
+the 32 and 16 steps with the held slot, and the 8, 4 and 2 steps at once,
+with SWAP low and high. The largest cases step by 32 and fire at once, as
+the former FSM did. The table below gives its figures (signoff sim of
+comparator, schematic).
 
-==============  =====================  =====================  ==================
+==============  =====================  =====================  ===============
 Corner          largest_firings_wrong  relied_firings_wrong   decisions_wrong
-                / largest_decisions    / relied_decisions     (half step)
-==============  =====================  =====================  ==================
-tt_1v80_27c     8 / 4                  0 / 0                  1
-ss_1v62_m40c    10 / 4                 0 / 0                  0
-ff_1v98_85c     4 / 0                  0 / 0                  4
-==============  =====================  =====================  ==================
+                / decisions (of 4)     / decisions (of 20)    (half step)
+==============  =====================  =====================  ===============
+tt_1v80_27c     8 / 4                  2 / 0                  0
+ss_1v62_m40c    10 / 4                 4 / 0                  0
+ff_1v98_85c     4 / 2                  0 / 0                  5
+==============  =====================  =====================  ===============
 
-The 32-step cases stay wrong at tt and ss, as the slack allows. The half-step
-cases fire 30, 50 and 70 ns after each change as well, and half a step is
-still turned by the reset kick at ff (4 of 12) and once at tt. Half a step
-lies inside the last decision's resolution, so this sets the final error to
-within a step but does not move the search further.
+Every decision the search relies on is right at every corner. The half-step
+cases are still turned by the reset kick at ff (5 of 12), so half a step
+there lies inside the comparator's resolution after a firing. This is left
+open.
 
 tests/test_logic.py runs the FSM against a comparator that carries a fraction
-of the previous trial's difference. At 0.1 and 0.2 of it, four balances just
+of the previous trial's difference. At 0.1 and 0.15 of it, four balances just
 past the trial after the 32 step end within one step, equal to the reference
-arithmetic with the same memory, where the former binary search misses by
-more than a step. A decision forced wrong at position 2, 3 or 4 within its
-slack leaves the trim codes unchanged, and one forced wrong at position 2
-beyond the slack moves them.
+arithmetic with the same memory, where the former schedule misses by more
+than a step. A calibration fires the comparator 3 times for each of its 7
+decisions a pass and never in a held slot.
