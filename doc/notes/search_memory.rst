@@ -110,3 +110,23 @@ past the trial after the 32 step end within one step, equal to the reference
 arithmetic with the same memory, where the former schedule misses by more
 than a step. A calibration fires the comparator 3 times for each of its 7
 decisions a pass and never in a held slot.
+
+The calibration bench was run at each corner with two mismatch samples
+(``signoff sim`` of calib with ``--samples 2 -j 2``,
+revision e13d2db). Every run finished in 84.078 calibration clocks. The table
+below gives the trim codes and errors, with trim_error_pct of revision
+d390700 where that was run. Errors are in percent.
+
+================  ================  ===============  ===============  ===========
+Corner, sample    Codes             trim_error_pct   d390700          spread_pct
+================  ================  ===============  ===============  ===========
+tt_1v80_27c, 1    133 142 130 128   0.0881           not run          0.7052
+tt_1v80_27c, 2    132 117 136 108   0.1182           not run          0.8861
+ss_1v62_m40c, 1   133 144 129 128   0.1444           0.1430           0.7836
+ss_1v62_m40c, 2   133 114 137 108   0.0599           0.0614           0.9650
+ff_1v98_85c, 1    134 140 129 127   0.0506           not run          0.6531
+ff_1v98_85c, 2    132 116 135 109   0.1106           not run          0.8225
+================  ================  ===============  ===============  ===========
+
+At ss the codes equal those of revision d390700 on both samples. The largest
+error after trim is 0.144 %, against the 0.25 % of the specification.
