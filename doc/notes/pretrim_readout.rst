@@ -66,5 +66,5 @@ at ff_1v98_85c. spread_pct is 0.705 and 0.886 % (tt), 0.784 and 0.965 % (ss)
 and 0.653 and 0.822 % (ff).
 
 The bench runs 10.6 us in place of 8.5 us. A pair of samples side by side
-took 9.0 to 10.0 minutes of wall time at a load of 3 to 7, about 9.5 CPU
+took 9.0 to 10.0 minutes of wall time at a load of 3 to 7, and 8.5 to 9.8 CPU
 minutes a sample.
