@@ -74,20 +74,39 @@ def run_calibration(image, balances, offset=0.0, *extra):
 # ------------------------------------------------------------------------------
 # Reference arithmetic
 # ------------------------------------------------------------------------------
-def search(keep):
-    """Seven-bit successive approximation, MSB first."""
-    code = 0
+# Bits decided after a held slot, whose firings see no earlier trial
+HELD_BITS = (5, 4)
+
+
+def search(keep, memory=0.0, held=HELD_BITS):
+    """Seven-bit successive approximation, MSB first.
+
+    With memory, each decision that follows the previous one without a held
+    slot sees that fraction of the previous trial's difference, as the bench
+    comparator does.
+    """
+    code, previous = 0, None
     for bit in reversed(range(7)):
-        if keep(code | 1 << bit):
-            code |= 1 << bit
+        trial = code | 1 << bit
+        seen = trial
+        if previous is not None and bit not in held:
+            seen = trial + memory * (previous - trial)
+        previous = trial
+        if keep(seen):
+            code = trial
     return code
 
 
-def expected_trim(balance, offset):
-    # Pass 0 keeps a bit while the cell is not above the reference; pass 1 sees
-    # the swapped inputs, so the offset enters with the opposite sign.
-    first = search(lambda code: code - balance + offset <= 0)
-    second = search(lambda code: balance - code + offset > 0)
+def former_search(keep, memory=0.0):
+    """The search before the held slots."""
+    return search(keep, memory, held=())
+
+
+def expected_trim(balance, offset, memory=0.0, search=search):
+    # Pass 0 keeps a trial while the cell is not above the reference; pass 1
+    # sees the swapped inputs, so the offset enters with the opposite sign.
+    first = search(lambda code: code - balance + offset <= 0, memory)
+    second = search(lambda code: balance - code + offset > 0, memory)
     return first + second + 1, first, second
 
 
@@ -134,6 +153,29 @@ def test_majority_outvotes_one_wrong_firing(images):
     assert flipped == clean
 
 
+# Balances just past the trial after the 32 step, where a tenth of the
+# previous trial's difference at the firings turned the former search
+MEMORY_BALANCES = [32.6, 33.4, 95.4, 94.6]
+
+
+@pytest.mark.parametrize("memory", [0.1, 0.15])
+def test_search_holds_through_trial_memory(images, memory):
+    trims, _, figures = run_calibration(images[4], MEMORY_BALANCES, 0.0, f"+memory={memory}")
+    check_clean(figures)
+    for cell, balance in enumerate(MEMORY_BALANCES):
+        assert trims[cell] == expected_trim(balance, 0.0, memory)[0]
+        assert abs(trims[cell] - 2 * balance) <= 2.0, f"cell {cell} ends more than a search step from balance"
+
+    former = [expected_trim(balance, 0.0, memory, former_search)[0] for balance in MEMORY_BALANCES]
+    assert max(abs(trim - 2 * balance) for trim, balance in zip(former, MEMORY_BALANCES)) > 2.0
+
+
+def test_held_slots_fire_no_comparator(images):
+    _, _, figures = run_calibration(images[4], [64.0] * 4)
+    check_clean(figures)
+    assert figures["firings"] == 3 * 7 * 2 * 4
+
+
 def test_range_ends_are_reported(images):
     balances = [127.4, 0.4, 64.2, -3.0]
     trims, ranges, figures = run_calibration(images[4], balances)
@@ -146,7 +188,7 @@ def test_range_ends_are_reported(images):
 # ------------------------------------------------------------------------------
 # Clock counts and the clock gate
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("units, clocks", [(4, 68), (31, 500)])
+@pytest.mark.parametrize("units, clocks", [(4, 84), (31, 624)])
 def test_calibration_clocks(images, units, clocks):
     balances = [40.0 + 1.37 * k for k in range(units)]
     trims, _, figures = run_calibration(images[units], balances)
