@@ -92,7 +92,7 @@ rrn REFN VSS 25
 .meas tran clocks param='(t_done-t_release)/80n'
 .meas tran readout_margin_ns param='(t_post0_from-100n-t_done)*1e9'
 
-* Every cell also bleeds about 3 uA into each output, so the readout takes
+* Every cell also bleeds 9.8 uA into each output, so the readout takes
 * differences: IOUTP against a window with every T low, and REFP against a
 * window in which the reference is parked and REFP carries its bleed alone.
 * The drivers latch T low at 0.9 us, so both base windows must agree to a
