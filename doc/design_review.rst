@@ -429,10 +429,28 @@ covers it and that run's status.
        a corner are in section 6 of the datasheet.
    * - E4
      - high
-     - PENDING
-     - PENDING
-     - PENDING
-     - PENDING
+     - Seven binary decisions a pass, firing 40, 50 and 60 ns after each
+       trial step, decided on an unsettled preamplifier. After a step from
+       31 search steps to one of the other sign every decision was wrong at
+       ss_1v62_m40c and tt_1v80_27c (+16.6 mV at 50 ns against -9.2 mV
+       settled, ss). At ff_1v98_85c the latch's reset kick, about 3 steps,
+       also turned the firing 10 ns later.
+     - Binary search with the trials after the 32 and 16 steps held one
+       more calibration clock, no firing in the held slots, and firings at
+       40, 55 and 70 ns, so 20 clocks a cell (84 for the transistor bench
+       and 624 for 31 cells). A redundant search on steps 32, 12, 8, 5, 3,
+       2 and 1 was built first and rejected, because its carries crossed
+       the trim DAC's upper segment at the last decisions and ended a cell
+       at 0.266 % (calib, ss_1v62_m40c, sample 2).
+     - comparator at every corner with the trial-step cases
+       (relied_decisions_wrong); tests/test_logic.py (trial memory, held
+       slots fire nothing); calib at every corner (note "The search decided
+       on an unsettled preamplifier").
+     - Met. relied_decisions_wrong 0 at every corner (comparator, signoff
+       sim, revision a62cab0). calib 84.078 clocks, trim_error_pct 0.088
+       and 0.118 % (tt), 0.144 and 0.060 % (ss), 0.051 and 0.111 % (ff)
+       over two samples (signoff sim, revision e13d2db, with the preamp of
+       before E3). The CI run's figures are in section 7 of the datasheet.
    * - E5
      - medium
      - The unit current followed VDDA by 5.0 to 5.8 %/V, because the VBP
@@ -488,3 +506,18 @@ covers it and that run's status.
        "Power exceeded the budget of the plan"). The cells, trim DACs and
        clock tree exceed their budget lines, and the total stays inside
        the specification's 8 mW.
+   * - E11
+     - low
+     - The readouts before trim (1.3 to 1.8 us) fell in the start-up. The
+       reference read +0.52 to +1.24 % of a unit above its final value in
+       the first window and +0.07 to +0.23 % in the last (tt, ss).
+     - IOUTP base at 2.20 to 2.30 us and the cell and reference windows at
+       2.45 to 2.95 us, 2 us after the ramp. Reset is released at 3.0 us
+       and the readout after trim is at 10.0 us. calib prints
+       ref_settle_pct.
+     - A copy of calib held in reset that writes i(vmr), two samples at
+       every corner; calib at every corner (note "The readouts before trim
+       fell in start-up").
+     - Met. At most 0.0097 % of a unit (ss) in the new windows. spread_pct
+       0.705 to 0.886 % (tt), 0.784 to 0.965 % (ss), 0.653 to 0.822 % (ff)
+       over two samples (calib, signoff sim, revision e13d2db).
