@@ -79,14 +79,19 @@ setup and 1.35 ns of hold.
 RST_N is released at least 2 us after the supplies and IBIAS are up, so the
 bias has settled on the 128 source fingers and the 32 trim DACs. The state
 machine then waits 4 calibration clocks (CALCLK = CLK/32, 80 ns) and trims
-unit cells 0 to 30 in turn, 16 calibration clocks a cell: one park settle, 7
-decisions with SWAP low, one swap settle and 7 decisions with SWAP high. Each
-decision is the majority of three StrongARM firings on CMPCLK (CLK/4). The
-trim register loads c0 + c1 + 1, with an LSB of half a search step. The whole
-calibration takes 500 calibration clocks (40 us at 400 MHz). During
+unit cells 0 to 30 in turn, 20 calibration clocks a cell: one park settle,
+seven binary decisions with SWAP low, one swap settle and seven decisions
+with SWAP high. In each pass the trials after the 32 and 16 steps are held
+for one more clock without a firing, so that the preamplifier has settled
+from the largest trial steps before it decides. Each decision is the
+majority of three StrongARM firings on CMPCLK (CLK/4), 40, 55 and 70 ns
+after the trial code changes. The firings are 15 ns apart because the
+latch's reset kicks the preamplifier outputs by about 11 mV at ff_1v98_85c.
+The trim register loads c0 + c1 + 1, with an LSB of half a search step. The
+whole calibration takes 624 calibration clocks (49.9 us at 400 MHz). During
 calibration the decoder's input registers are held, so only the cell under
-test moves. The state machine's clock gate is open only from reset release to
-CAL_DONE.
+test moves. The state machine's clock gate is open only from reset release
+to CAL_DONE.
 
 A parked cell reaches its bus through M7 and M8, whose gates both follow GC,
 so the 30 idle cells keep their calibration paths off. A MIM capacitor of
