@@ -80,8 +80,11 @@ The project needs the sign-off command `signoff`, which is installed on the
 machine. CI runs `signoff run` on signoff/caldac.toml and signoff/cell_array.toml
 (the drawn array: DRC, LVS, extraction and zout) over every bench at the
 three corners, with fixed-seed mismatch samples where the specification asks
-for them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+for them. The planted faults are a driver slip that the step bench must catch
+(in signoff/caldac.toml) and a missing via in the drawn array that LVS must
+catch (in signoff/cell_array.toml). Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 ## 5. Layout of the repository
 
@@ -89,12 +92,12 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One hand-written subcircuit a file; `netlists.py` writes the array, the top and two decks, and `well_sidewall.py` adds the n-well sidewalls to the array extraction |
+| spice/ | One hand-written subcircuit a file; `netlists.py` writes the array, the top and the step, zout, startup and power decks, and `well_sidewall.py` adds the n-well sidewalls to the array extraction |
 | rtl/ | SystemVerilog of the decoder and the calibration FSM, and the scripts that turn them into kit-cell SPICE and a d_cosim image |
 | benches/ | ngspice testbenches |
 | caldac/ | Python package: stream, stimulus writer and measurements |
 | layout/ | The klayout.db script of the cell array, and the configuration with which `make extracted` has the array extracted |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, project-written cases and the planted fault |
+| tests/ | pytest tests, project-written cases and the planted faults |
 | doc/ | Datasheet, design review, design notes and plots |
