@@ -351,7 +351,40 @@ before the change and the 0.02 % budget line, so the misses of section 4.1
 are smaller but remain. The other blocks' benches were not run again at the
 crossings on revision 9449b5c.
 
-6. Limitations
+6. Changed blocks after the repairs of the drawn revision
+=========================================================
+
+The clock tree, the bias and the preamplifier changed at revision cd832fd
+(settling note sections 9 and 10, the note on the unit current following
+VDDA, and the note on the comparator clock kick), so their shortest benches
+were run again at the crossings (signoff sim from
+build/cross/caldac_cross.toml, one run at a time, runs
+build/signoff/cross_BENCH_CROSSING). step reads settle_ns on the load's own
+current, and startup reads its final values from the settled operating
+point.
+
+The comparator figures are given below. relied_decisions_wrong counts the
+wrong decisions among those that the search's schedule relies on, and
+decisions_wrong those of the half-step alternation.
+
+============  ===========  ============  ===============  ======================
+Crossing      Gain         Chain tau     decisions_wrong  relied_decisions_wrong
+============  ===========  ============  ===============  ======================
+ss_cold       28.4         14.8 ns       0                0
+ff_hot_low    17.4         12.6 ns       0                0
+ss_rclow      22.6         12.2 ns       0                0
+ff_rchigh     23.6         15.0 ns       0                0
+============  ===========  ============  ===============  ======================
+
+cell_op gives a parked-current error of -0.0004 % (ss_cold), -0.022 %
+(ff_hot_low), +0.007 % (ss_rclow) and -0.022 % (ff_rchigh), with M8
+0.18 V and 0.28 V in saturation at the ss crossings and 0.19 V and 0.26 V
+out of it at the ff crossings, so the misses of section 4.1 remain as listed.
+startup settles in 1.78 us at ff_hot_low against 2 us, and the step settles
+in 1.32 ns there against 1.5 ns. Each run took 0.5 to 1 minute, and the step
+run about 3 minutes.
+
+7. Limitations
 ==============
 
 Every bench ran to the end at every crossing, and no run failed to give its
