@@ -218,9 +218,9 @@ its capacitance extraction with the n-well sidewalls added, and every other
 block is the schematic with estimated wire loads. The calibration FSM runs as
 a d_cosim image of its RTL in calib and whole, and in calib the image also
 decodes the trim codes, whose transistor decoder the whole and trim_dac
-benches hold. The figures below come from
-the CI run of a clean clone of revision 7ac4177 unless the run column says
-otherwise.
+benches hold. Every output figure is read on the current that the 25 ohm
+loads take. The figures below come from the CI run of a clean clone of
+revision 97b1d50 unless the run column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -232,60 +232,84 @@ otherwise.
      - Corners
      - Run
    * - Settled output error, 100-sample stream, whole DAC
-     - 0.093 LSB (ss), 0.109 LSB (tt), 0.275 LSB (ff)
+     - 0.053 LSB (ss), 0.008 LSB (tt), 0.045 LSB (ff)
      - 0.5 LSB
      - all three
      - whole
    * - Power at 400 MS/s (the FSM in d_cosim draws none)
-     - 6.17 mW (tt; 5.25 mW at ss, 7.27 mW at ff)
+     - 6.37 mW (tt; 5.45 mW at ss, 7.49 mW at ff)
      - 8 mW
      - tt_1v80_27c
      - whole
    * - Unit-cell output impedance at 20 MHz, 31 times the impedance at
        IOUTP with every unit steered there, so that every capacitance a cell
        and its wiring hang on the output counts
-     - 304 kohm (ff), 496 kohm (tt), 631 kohm (ss); 12.6 to 26.2 fF a cell
+     - 303 kohm (ff), 497 kohm (tt), 629 kohm (ss)
      - 200 kohm min
      - all three
      - zout, extracted array
-   * - Full-scale step settled to 0.5 LSB
-     - 1.23 to 1.49 ns, the longest at ss_1v62_m40c and -40 C
+   * - Full-scale step settled to 0.5 LSB on the load
+     - 0.73 to 1.34 ns, the longest at ff_1v98_85c and 85 C
      - 1.5 ns
      - all three, -40 and 85 C
      - step, extracted array
+   * - The same step read on the pin current, no row
+     - 1.15 to 1.29 ns
+     - none
+     - all three, -40 and 85 C
+     - step, extracted array
+   * - Step over five mismatch samples
+     - 1.21 to 1.36 ns
+     - 1.5 ns
+     - ss_1v62_m40c, -40 C
+     - step, signoff sim --samples 5, revision 2652229
    * - Unit current and mid-code trim current settled after a 200 ns ramp
-     - 1.35 us (ff), 1.70 us (tt), 1.92 us (ss)
+     - 1.33 us (ff), 1.68 us (tt), 1.89 us (ss)
      - 2 us
      - all three
      - startup, extracted array
    * - Calibration clocks, reference and four units
-     - 68.08
+     - 84.08
      - 160
      - all three, five samples each
      - calib, extracted array
    * - Calibrated unit error against the reference
-     - 0.05 to 0.13 % (tt), 0.06 to 0.18 % (ss), 0.04 to 0.19 % (ff)
+     - 0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss), 0.02 to 0.15 % (ff)
      - 0.25 %
      - all three, five samples each
      - calib, extracted array
-   * - Unit error before trim
-     - 0.68 to 1.34 %
+   * - Unit error before trim, read after the start-up
+     - 0.35 to 1.68 %
      - reported
      - all three, five samples each
      - calib, extracted array
    * - Decision noise, 3 sigma after majority and passes
-     - 0.071 % (ss), 0.090 % (tt), 0.125 % (ff)
+     - 0.069 % (ss), 0.083 % (tt), 0.099 % (ff)
      - 0.10 % budget
      - all three
-     - noise, signoff sim at revision 9449b5c, estimate from .noise
+     - noise, signoff sim at revision e77eed6, estimate from .noise
+
+The calibration error budget adds the largest calibrated error of the
+noiseless transient and the 3-sigma decision noise at each corner, against
+the 0.25 % limit. The transient figures are those of the table above, and
+the noise is the estimate from .noise.
+
+=============  =====================  ====================  ==========  =======
+Corner         Noiseless calib error  Decision noise (3 s)  Sum         Limit
+=============  =====================  ====================  ==========  =======
+tt_1v80_27c    0.173 %                0.083 %               0.256 %     0.25 %
+ss_1v62_m40c   0.108 %                0.069 %               0.177 %     0.25 %
+ff_1v98_85c    0.147 %                0.099 %               0.246 %     0.25 %
+=============  =====================  ====================  ==========  =======
+
+The sum misses the limit at tt_1v80_27c by 0.006 %, set by one of the five
+samples, and this budget line is listed in signoff/pending.
 
 The plots below are drawn by doc/plots.py from the CI run of revision
-9449b5c: the full-scale step at tt_1v80_27c and 85 C on the extracted array,
-and the whole DAC on its 100-sample stream at tt_1v80_27c. The step is read
-through the ammeter in front of the 2 pF load, so it carries the capacitor's
-current, which trapezoidal integration at the 50 ps largest step makes
-alternate by about 1.4 LSB from point to point until the edge has passed
-(settling note). The layout of the array is drawn by doc/layout_png.py.
+97b1d50, both read on the load: the full-scale step at ff_1v98_85c and 85 C,
+the slowest case, and the whole DAC on its 100-sample stream at tt_1v80_27c,
+both with the extracted array. The layout of the array is drawn by
+doc/layout_png.py.
 
 .. image:: step.png
 .. image:: whole.png
@@ -298,6 +322,6 @@ The drivers, trim DACs and comparator stay schematic with estimated wire
 loads. The n-well sidewalls of the array are added to Magic's extraction from
 the kit's junction figures at one reverse bias (0.6 V), so they do not follow
 the voltage of their nodes. The recalibration step of section 4 comes from
-two samples at the typical corner. The real-number model, the model
-agreement bench, the logic bench and the stock flow are not built. The open
-items are listed in signoff/pending, which CI prints.
+two samples at the typical corner. The real-number model, its agreement
+with the transistors in the whole bench, the logic bench and the stock flow
+are not built. The open items are listed in signoff/pending, which CI prints.

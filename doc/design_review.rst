@@ -63,7 +63,9 @@ the item stands in signoff/pending.
      - step prints the tree delay and settle_ns at every corner and both
        temperature ends.
      - Tree delay 0.28 ns at tt, 0.45 ns at ss, -40 C, 0.23 ns at ff
-       (step, signoff sim, 2026-12-20). Settling is case C2.
+       (step, signoff sim, 2026-12-20). The tree is now two stages of
+       hand-written standard-threshold inverters, 0.13 to 0.18 ns (finding
+       E1). Settling is case C2.
    * - R4
      - high
      - D[4] reaches T[15] through one register and beats the driver clock
@@ -124,18 +126,17 @@ the item stands in signoff/pending.
      - A free-running 400 MHz clock makes calib 57,000 to 72,000 points.
      - Time one run first, end at the readout, idle cells as bare cells.
      - The timed calib run, recorded in the calibration timing note.
-     - Open. A sample takes 15.3 to 15.7 minutes at tt in the CI run of
-       revision 7ac4177, against 10 minutes (calibration timing note),
-       listed in signoff/pending.
+     - Met. A sample takes 7.1 to 8.9 minutes in the CI run of revision
+       97b1d50, against 10 minutes (calibration timing note, section 7).
    * - R11
      - low
      - The search starts on a moving bias if IBIAS starts late.
      - RST_N released at least 2 us after supplies and IBIAS.
      - startup ramps the supplies and IBIAS over 200 ns with all 32 trim
        DACs and reads the unit current and a mid-code trim current.
-     - Met. Both are within 0.05 % of the unit current of their final
-       values 1.70 us (tt), 1.92 us (ss) and 1.35 us (ff) after the ramp
-       (startup, CI run of revision 9449b5c; locked row startup).
+     - Met. Both are within 0.05 % of the unit current of their
+       operating-point values 1.68 us (tt), 1.89 us (ss) and 1.33 us (ff)
+       after the ramp (startup, CI run of revision 97b1d50; locked row startup).
    * - C1
      - high
      - D registered on CLK_DAC, up to 0.55 ns after CLK, races data that
@@ -156,11 +157,11 @@ the item stands in signoff/pending.
      - step at every corner and both temperature ends.
      - Met. The driver turns the off-going switch first, its NMOS follower
        carries a 7 uA load, its latch PMOS is W 2 um, and the clock tree is
-       two kit inverter stages. The cell has 3 um bleeds and 6 um output
-       cascodes. On the extracted array with its n-well sidewalls the step
-       settles in 1.23 to 1.49 ns at every corner and both temperature ends,
-       1.49 ns at ss_1v62_m40c, -40 C (step, CI run of revision 9449b5c;
-       settling note).
+       two stages of standard-threshold inverters. The cell has 3 um bleeds
+       and 6 um output cascodes. On the extracted array with its n-well
+       sidewalls the step, read on the load, settles in 0.73 to 1.34 ns at
+       every corner and both temperature ends, 1.34 ns at ff_1v98_85c, 85 C
+       (step, CI run of revision 97b1d50; settling note).
 
    * - Id
      - Severity
@@ -179,12 +180,11 @@ the item stands in signoff/pending.
        (startup_pumping note).
      - startup at every corner; trim_dac over five samples; calib at every
        corner.
-     - Met. startup 1.35 us (ff), 1.70 us (tt) and 1.92 us (ss) against
-       2 us. calib trim_error_pct 0.05 to 0.13 % (tt), 0.06 to 0.18 % (ss)
-       and 0.04 to 0.19 % (ff) over five samples each, 68.08 clocks (CI run
-       of revision 7ac4177, whose samples are new mismatch cases, section 5
-       of the calibration timing note). The miss at ff that followed is in
-       the note on the calibration miss at ff_1v98_85c.
+     - Met. startup 1.33 us (ff), 1.68 us (tt) and 1.89 us (ss) against
+       2 us. calib trim_error_pct 0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss)
+       and 0.02 to 0.15 % (ff) over five samples each, 84.08 clocks
+       (CI run of revision 97b1d50). The miss at ff that followed the first cut is in the note on
+       the calibration miss at ff_1v98_85c.
    * - D2
      - medium
      - The loaded code c0 + c1 + 1 is never compared, so the trim DAC's DNL
@@ -256,18 +256,13 @@ the item stands in signoff/pending.
      - CI took 73 minutes, 20 minutes a calib sample.
      - At most 10 minutes a calib sample at tt, at most 75 minutes of CI.
      - The transient cost note and the calibration timing note.
-     - CI met, calib sample open. The CI run of a clean clone of revision
-       7ac4177 took 61.7 minutes on eight cores (104.5 at revision 9449b5c):
-       the whole bench keeps the default truncation control, 44 % fewer
-       points with its figures within 0.0004 LSB (transient cost note), and
-       calib decodes the trim codes in the FSM image with a 2.5 ns output
-       delay (versions 14 to 16 of the calibration timing note; a
-       same-mismatch run kept 23 of 24 codes). A calib sample still takes
-       15.3 to 15.7 minutes at tt_1v80_27c in that run against 10. Looser
-       truncation control moved the trim codes at ff and ss, and bypass moved
-       the readouts and the whole DAC's error, so neither was kept. The
-       comparator clock edges set most of the remaining points. The sample
-       time is listed in signoff/pending.
+     - Met. The CI run of a clean clone of revision 97b1d50 took 49.7
+       minutes on eight cores with at most five simulations at once, and a
+       calib sample took 7.1 to 8.9 minutes (transient cost note, section
+       7). The whole bench keeps the default truncation control, calib
+       decodes the trim codes in the FSM image with a 2.5 ns output delay,
+       and the schedule of finding E4 fires the comparator only for the
+       decisions (calibration timing note, section 7).
    * - D9
      - medium
      - The spread before trim read 3 to 398 %, because drivers sat in their
@@ -277,9 +272,8 @@ the item stands in signoff/pending.
      - calib at every corner; tests/test_stimulus.py checks the latch edges.
      - Met at tt_1v80_27c: base_shift_cells 5.6e-5 and 5.9e-5, spread
        0.997 % and 0.279 % in two samples (calib, signoff sim --samples 2,
-       run calib_WORK). In the CI run of revision 7ac4177 base_shift_cells
-       stays between 1.1e-5 and 8.6e-5 and the spread is 0.68 to 1.34 % over
-       the fifteen samples.
+       run calib_WORK). In the CI run of revision 97b1d50 the spread is 0.35 to 1.68 %
+       over the fifteen samples, read after the start-up (finding E11).
 
    * - Id
      - Severity
@@ -293,7 +287,7 @@ the item stands in signoff/pending.
      - Segmented DAC with no internal ladder nodes, a 60 uA replica on VBP
        and start-up aids.
      - startup at every corner.
-     - Met (1.35 to 1.92 us, CI run of revision 9449b5c).
+     - Met (1.33 to 1.89 us, CI run of revision 97b1d50).
    * - L2
      - high
      - The VBP sink is in triode at ss, 1.62 V, -40 C (VBP 0.10 V), so the
@@ -348,7 +342,7 @@ the item stands in signoff/pending.
      - Replica at 60 uA, MT of two fingers (17.1 uA into MD), start-up
        pull-up of VG, capacitors on the divider nodes.
      - startup at every corner.
-     - Met (1.35 to 1.92 us, CI run of revision 9449b5c).
+     - Met (1.33 to 1.89 us, CI run of revision 97b1d50).
    * - S4
      - medium
      - Divider units of W 0.5 um, L 20 um give 0.50 to 0.59 LSB at 3 sigma
@@ -397,8 +391,9 @@ covers it and that run's status.
        standard-threshold inverters in place of the kit's hvt clkinv cells
        (0.18 ns in place of 0.34 ns at ss, -40 C).
      - step at every corner and both temperature ends (settling row).
-     - Met. 0.73 to 1.33 ns, the longest at ff_1v98_85c, 85 C (step,
-       signoff sim, runs ckh_CORNERTEMP, settling note sections 9 and 10).
+     - Met. 0.73 to 1.34 ns, the longest at ff_1v98_85c, 85 C (step, CI
+       run of revision 97b1d50; settling note sections 9 and 10). The pin
+       reading is 1.15 to 1.29 ns.
    * - E2
      - medium
      - Settling had never been run over mismatch.
@@ -422,11 +417,13 @@ covers it and that run's status.
      - bus_cap (now with the comparator attached, printing the kick),
        comparator and noise at every corner; calib at every corner (note
        "Comparator clock kick on the sense nodes").
-     - Met on two samples a corner: noiseless 0.120 % (tt), 0.143 % (ss)
-       and 0.109 % (ff) plus noise 0.083, 0.069 and 0.099 % gives 0.203,
-       0.212 and 0.208 % (calib, signoff sim --samples 2, and noise,
-       estimate from .noise, revision e77eed6). The CI run's five samples
-       a corner are in section 6 of the datasheet.
+     - Met at ss and ff, open at tt by 0.006 %. The largest noiseless
+       figure over five samples plus the 3-sigma decision noise gives
+       0.173 + 0.083 = 0.256 % (tt), 0.108 + 0.069 = 0.177 % (ss) and
+       0.147 + 0.099 = 0.246 % (ff) against 0.25 % (calib, CI run of
+       revision 97b1d50; noise, estimate from .noise, signoff sim at
+       revision e77eed6). The transient row trim_error is met at every
+       corner. Listed in signoff/pending as calib_budget.
    * - E4
      - high
      - Seven binary decisions a pass, firing 40, 50 and 60 ns after each
@@ -450,7 +447,9 @@ covers it and that run's status.
        sim, revision a62cab0). calib 84.078 clocks, trim_error_pct 0.088
        and 0.118 % (tt), 0.144 and 0.060 % (ss), 0.051 and 0.111 % (ff)
        over two samples (signoff sim, revision e13d2db, with the preamp of
-       before E3). The CI run's figures are in section 7 of the datasheet.
+       before E3). With the preamp of E3, 84.08 clocks and trim_error_pct
+       0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss) and 0.02 to 0.15 % (ff)
+       over five samples each (calib, CI run of revision 97b1d50).
    * - E5
      - medium
      - The unit current followed VDDA by 5.0 to 5.8 %/V, because the VBP
@@ -466,7 +465,9 @@ covers it and that run's status.
        The bias block's own 0.49 (tt), 0.56 (ss) and 0.63 %/V (ff) comes
        from the cells' M2. Gain error +0.004 % (tt), -0.30 % (ss), +0.37 %
        (ff) (cell_op, signoff sim --schematic, revision 06798cb). Listed in
-       signoff/pending as supply_slope.
+       signoff/pending as supply_slope. whole reads 0.008 LSB (tt), 0.053
+       LSB (ss) and 0.045 LSB (ff), against 0.109, 0.093 and 0.275 LSB
+       before (CI run of revision 97b1d50).
    * - E6
      - low
      - startup took its final values at 3.9 us, so a slower tail entered
@@ -491,6 +492,7 @@ covers it and that run's status.
        the settling row (step).
      - Caught. 1.593 ns against 1.5 ns at ff_1v98_85c, 85 C, and 1.186 ns
        at ss_1v62_m40c, -40 C (step, signoff sim, runs fx_ff85 and fx_ss40).
+       The CI run of revision 97b1d50 reports the fault as caught.
    * - E8
      - low
      - The power was 6.17 mW at tt against the plan's 5.68 mW, and the trim
@@ -518,6 +520,6 @@ covers it and that run's status.
      - A copy of calib held in reset that writes i(vmr), two samples at
        every corner; calib at every corner (note "The readouts before trim
        fell in start-up").
-     - Met. At most 0.0097 % of a unit (ss) in the new windows. spread_pct
-       0.705 to 0.886 % (tt), 0.784 to 0.965 % (ss), 0.653 to 0.822 % (ff)
-       over two samples (calib, signoff sim, revision e13d2db).
+     - Met. At most 0.0097 % of a unit (ss) in the new windows (revision
+       e13d2db). ref_settle_pct at most 0.0067 % and spread_pct 0.35 to
+       1.68 % over the fifteen samples (calib, CI run of revision 97b1d50).

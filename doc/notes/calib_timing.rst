@@ -345,3 +345,15 @@ points, six edges a calibration clock, and the FSM's schedule sets them. A
 run of 10 minutes at tt needs fewer firings on transistors, or a larger step
 in the spans where the FSM is in reset or done, which the d_cosim output
 delay bounds for the whole run.
+
+7. After the repairs of the drawn revision
+==========================================
+
+The schedule of the search changed with the comparator's settling fix (note
+"The search decided on an unsettled preamplifier"). The FSM fires the
+comparator three times a decision and never in the settle and held slots,
+and the bench runs to 10.6 us in place of 8.5 us, because the readouts
+before trim now follow the start-up (note "The readouts before trim fell in
+start-up"). A sample took 7.1 to 8.9 minutes in the CI run of a clean clone
+of revision 97b1d50, with five simulations at once, which meets the
+10-minute aim at every corner.

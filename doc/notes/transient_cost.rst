@@ -125,3 +125,40 @@ against the CI run of revision 9449b5c, whose eight cores carried eight runs.
 The whole bench keeps the default truncation control, which takes 44 % of its
 points and 39 % of its time away, and the conversion figures stay where they
 were.
+
+7. Run times after the repairs of the drawn revision
+====================================================
+
+The first CI run of a clean clone after the repairs (revision cd832fd) ran
+signoff with one simulation a core. Its calib samples took 8.5 to 9.3
+minutes, so the step and startup runs of the second wave met the three
+whole-DAC runs, which signoff hands out last. Three whole runs (4.9 GB each)
+beside three step runs (2.9 GB each) and the last calib samples passed the
+machine's 23 GB, the kernel stopped the whole run at tt_1v80_27c, and the run
+failed after 37.7 minutes. .ci/run now gives signoff run at most five
+simulations at once (-j 5, or fewer cores where the machine has fewer).
+
+The run times below are for one run on one core, read from the run folders
+of the CI run of a clean clone of revision 97b1d50, which took 49.7 minutes
+on eight cores with at most five simulations at once, against its 75-minute
+aim.
+
+=============  =====================  ==========================================
+Bench          Time a run             Run
+=============  =====================  ==========================================
+calib          7.1 to 8.9 min,        calib, every corner, five samples each,
+               1.2 GB                 CI run of 97b1d50
+step           2.1 to 2.4 min         step, each corner and temperature, CI run
+                                      of 97b1d50
+startup        0.5 min                startup, every corner, CI run of 97b1d50
+whole          16.2 to 17.4 min,      whole, every corner, CI run of 97b1d50
+               4.9 GB
+zout           0.3 min                zout, every corner, CI run of 97b1d50
+fault          4.2 min for the six    gp_pulldown_on_buffer, step at every
+               step runs              corner and temperature, CI run of 97b1d50
+=============  =====================  ==========================================
+
+The fifteen calib samples run in three waves of five and end at 25 minutes.
+zout, step and startup follow in about 4 minutes, the whole runs end at 45
+minutes, and the planted fault's step runs at 49 minutes. The build, the unit
+tests and cell_array's sign-off take about one minute more.

@@ -31,23 +31,25 @@ The table below holds the main figures. The cell array is drawn, so zout,
 step, startup and calib simulate its capacitance extraction with the n-well
 sidewalls added, and every other block is the schematic with estimated wire
 loads. The calibration FSM runs as a d_cosim image of its RTL, which in calib
-also decodes the trim codes. Unless a row says otherwise, the figures come
-from the CI run of a clean clone of revision 7ac4177 (2026-12-21), which took
-61.7 minutes on eight cores.
+also decodes the trim codes. Every output figure is read on the current that
+the 25 ohm loads take. Unless a row says otherwise, the figures come from the
+CI run of a clean clone of revision 97b1d50 (2026-12-22), which took 49.7
+minutes on eight cores.
 
 | Figure | Value | Limit | Corners | Source |
 |---|---|---|---|---|
-| Settled output error, 100-sample stream, whole DAC | 0.093 LSB (ss), 0.109 LSB (tt), 0.275 LSB (ff) | 0.5 LSB | all three | whole, schematic with extracted array |
-| Power at 400 MS/s (the FSM in d_cosim draws none) | 6.17 mW (tt; 5.25 mW at ss, 7.27 mW at ff) | 8 mW | tt_1v80_27c | whole |
-| Unit-cell output impedance at 20 MHz | 304 kohm (ff), 496 kohm (tt), 631 kohm (ss) | 200 kohm min | all three | zout, extracted array |
-| Full-scale step settled to 0.5 LSB | 1.23 to 1.49 ns, the longest at ss and -40 C | 1.5 ns | all three, -40 and 85 C | step, extracted array |
-| Bias and trim start-up after a 200 ns supply ramp | 1.35 us (ff), 1.70 us (tt), 1.92 us (ss) | 2 us | all three | startup, extracted array |
-| Calibration clocks, reference and four units | 68.08 | 160 | all three, five mismatch samples each | calib, extracted array |
-| Calibrated unit error against the reference | 0.05 to 0.13 % (tt), 0.06 to 0.18 % (ss), 0.04 to 0.19 % (ff) | 0.25 % | all three, five mismatch samples each | calib, extracted array |
-| Unit error before trim, reported | 0.68 to 1.34 % | none | all three, five samples each | calib, extracted array |
+| Settled output error, 100-sample stream, whole DAC | 0.053 LSB (ss), 0.008 LSB (tt), 0.045 LSB (ff) | 0.5 LSB | all three | whole, schematic with extracted array |
+| Power at 400 MS/s (the FSM in d_cosim draws none) | 6.37 mW (tt; 5.45 mW at ss, 7.49 mW at ff) | 8 mW | tt_1v80_27c | whole |
+| Unit-cell output impedance at 20 MHz | 303 kohm (ff), 497 kohm (tt), 629 kohm (ss) | 200 kohm min | all three | zout, extracted array |
+| Full-scale step settled to 0.5 LSB, on the load | 0.73 to 1.34 ns, the longest at ff and 85 C | 1.5 ns | all three, -40 and 85 C | step, extracted array |
+| Bias and trim start-up after a 200 ns supply ramp | 1.33 us (ff), 1.68 us (tt), 1.89 us (ss) | 2 us | all three | startup, extracted array |
+| Calibration clocks, reference and four units | 84.08 | 160 | all three, five mismatch samples each | calib, extracted array |
+| Calibrated unit error against the reference | 0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss), 0.02 to 0.15 % (ff) | 0.25 % | all three, five mismatch samples each | calib, extracted array |
+| Unit error before trim, reported | 0.35 to 1.68 % | none | all three, five samples each | calib, extracted array |
 | Trim DAC worst DNL | 0.08 to 0.32 LSB over 60 samples (tt) | 0.5 LSB budget | tt_1v80_27c | trim_dac, `signoff sim --samples 60`, revision 0247d2e, schematic |
 | Recalibration step | 14 K, linear estimate from two samples | none | tt_1v80_27c | make recal on the working tree before revision 9449b5c (recalibration note) |
-| IBIAS pin voltage | 0.70 V (ff), 0.74 V (tt), 0.79 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, `signoff sim --schematic`, revision 9449b5c |
+| IBIAS pin voltage | 0.70 V (ff), 0.74 V (tt), 0.79 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
+| Full-scale supply sensitivity | 1.15 %/V (ss, tt), 1.32 %/V (ff), 0.49 to 0.63 %/V with the IBIAS source held | none | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 
 The specification's rows that are not met yet and the parts not built yet
 (the real-number model and its benches, the logic bench, the stock flow) are
@@ -68,7 +70,7 @@ make test     # builds from source and runs the unit tests
 
 Both install the Debian and PyPI packages the project uses first
 (libopenblas-dev, numpy, scipy, pytest, pydsm, klayout and matplotlib).
-`make whole` takes about half an hour on one core and 5 GB of memory. `make layout`
+`make whole` takes 15 to 30 minutes on one core, with the machine's load, and 5 GB of memory. `make layout`
 draws the cell array into build/layout, and `make extracted` writes the
 array's extraction with its n-well sidewalls, which the benches simulate.
 `make recal` calibrates at tt_1v80_27c and reads the held trim at -40 C and
