@@ -120,8 +120,9 @@ def meta_value(meta, key):
 # ------------------------------------------------------------------------------
 # Conversion error of the whole bench
 # ------------------------------------------------------------------------------
-def conversion(data, meta, max_gap=0.25e-9):
-    """Worst settled error in LSB over the judged samples, with the fit."""
+def sampled(data, meta, max_gap=0.25e-9):
+    """Settled differential output at each judged sample, with its index
+    and code."""
     time = data["time"]
     current = differential(data)
     codes = list(meta_value(meta, "codes"))
@@ -148,9 +149,13 @@ def conversion(data, meta, max_gap=0.25e-9):
     for index, instant in zip(indices, instants):
         check_covered(time, instant, f"sample {index}", max_gap)
         measured.append(value_at(time, current, instant))
-    measured = np.array(measured)
     judged_codes = np.array([codes[index] for index in indices])
+    return indices, judged_codes, np.array(measured)
 
+
+def conversion(data, meta, max_gap=0.25e-9):
+    """Worst settled error in LSB over the judged samples, with the fit."""
+    indices, judged_codes, measured = sampled(data, meta, max_gap)
     errors = (measured - ideal_amps(judged_codes)) / LSB_AMPS
     worst = int(np.argmax(np.abs(errors)))
 

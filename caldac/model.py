@@ -59,7 +59,7 @@ PARAM_SHAPES = {
 
 POSITIVE     = ("unit_out_amps", "unit_park_amps", "ref_out_amps", "ref_park_amps", "load_ohms",
                 "cmp_sense_tau_s", "cmp_preamp_tau_s")
-NOT_NEGATIVE = ("trim_element_amps", "bleed_p_amps", "bleed_n_amps", "out_g_siemens", "out_c_farads",
+NOT_NEGATIVE = ("bleed_p_amps", "bleed_n_amps", "out_c_farads",
                 "load_farads", "cmp_noise_amps", "cmp_latch_delay_s")
 
 # The FSM samples CMP 7.5 ns after CMPCLK rises

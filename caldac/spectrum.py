@@ -153,17 +153,23 @@ def sfdr(samples, tone_hz=stream.TONE_HZ, sample_rate=stream.SAMPLE_RATE,
     }
 
 
-def record_sfdr(path, tone_hz=stream.TONE_HZ, sample_rate=stream.SAMPLE_RATE,
-                bandwidth=stream.BANDWIDTH):
-    """SFDR of the differential charge per period of a record file."""
-    record = read_record(path)
-
+def record_levels(record):
+    """Differential charge of each period of a record, in stream levels."""
     # Code D leaves (2 D - 31) unit charges in the differential, so one unit
     # charge per level gives the stream's full scale of 31 levels.
-    level_charge = UNIT_AMPS / sample_rate
-    levels = (record["charge_p"] - record["charge_n"]) / level_charge
+    level_charge = UNIT_AMPS / stream.SAMPLE_RATE
+    return (record["charge_p"] - record["charge_n"]) / level_charge
+
+
+def record_sfdr(path, skip=0, tone_hz=stream.TONE_HZ,
+                sample_rate=stream.SAMPLE_RATE, bandwidth=stream.BANDWIDTH):
+    """SFDR of the differential charge per period of a record file, from
+    sample skip on."""
+    levels = record_levels(read_record(path))
+    if not 0 <= skip < levels.size:
+        raise MeasureError(f"{path}: can't skip {skip} of {levels.size} samples")
     try:
-        return sfdr(levels, tone_hz, sample_rate, bandwidth)
+        return sfdr(levels[skip:], tone_hz, sample_rate, bandwidth)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
