@@ -99,9 +99,7 @@ def head(title, header, netlist, extra=()):
              "iref IBREF 0 10u",
              "xsource VDDA IBREF IBIAS ibias_source",
              "cstim_ibias IBIAS 0 0.2p",
-             "xbias VDDA VSS IBIAS VBP VBC VBA bias", "",
-             "* KLU cuts the time of each DC point of the array by about ten",
-             ".option klu", ""]
+             "xbias VDDA VSS IBIAS VBP VBC VBA bias", ""]
     return lines
 
 
@@ -132,11 +130,17 @@ def threshold_sweep(name):
         f"wrdata {name} i_a i_b v_out"]
 
 
-def array_deck(header, netlist):
-    """Operating points, sweeps, AC and noise of the drawn array with the
-    comparator on its calibration buses."""
-    lines = head("array: cell currents, comparator and output impedance",
-                 header, netlist)
+# With mismatch, most DC points of the array fell back to gmin stepping,
+# because each idle cell's SC node floats between two off switches. A 1 Tohm
+# shunt on every node ends that and moves no current by more than 2 pA. KLU
+# cuts the time of a point further, but ngspice runs no noise analysis with
+# it, so the comparator's AC and noise go in a deck of their own.
+FAST_DC = ".option klu rshunt=1e12"
+
+
+def array_circuit(title, header, netlist):
+    """The drawn array with the comparator on its calibration buses."""
+    lines = head(title, header, netlist)
 
     # The switch gates take the levels of two real drivers, one steering to
     # IOUTP and one parked. A DC solution can't choose the state of 32
@@ -201,7 +205,41 @@ def array_deck(header, netlist):
         "xlp CMPB CMP VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
         "xln CMPB CMP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
         ".nodeset v(xlatch.Q)=0 v(xlatch.QB)={vdd}",
-        "",
+    ]
+    return lines
+
+
+def comparator_deck(header, netlist):
+    """AC transfer and output noise of the sense nodes and preamp, with unit
+    0 and the reference parked."""
+    lines = array_circuit("comparator: transfer and noise on the drawn buses",
+                          header, netlist)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "alter vselp dc = 0",
+        "ac dec 20 1k 10g",
+        "let sense_mag = mag(v(SA) - v(SB))",
+        "let chain_mag = mag(v(PA) - v(PB))",
+        "wrdata comparator_ac.txt sense_mag chain_mag",
+        "noise v(PA,PB) iprobe dec 20 1k 10g 1",
+        "setplot noise1",
+        "let density = onoise_spectrum^2",
+        "wrdata comparator_noise.txt density",
+        "quit",
+        ".endc",
+        ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def array_deck(header, netlist):
+    """Cell currents, comparator thresholds and output admittance."""
+    lines = array_circuit("array: cell currents, thresholds and output admittance",
+                          header, netlist)
+    lines += [
+        FAST_DC,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -215,20 +253,6 @@ def array_deck(header, netlist):
         "echo \"sink_unit0 = $&sink_unit0\"",
         "echo \"sink_reference = $&sink_reference\"",
         "echo \"trim_node_v = $&trim_node_v\"",
-        "",
-        "* Sense and preamp transfer from CALA with unit 0 parked, then the output",
-        "* noise. Both come before the DC sweeps, after which the noise analysis",
-        "* of this ngspice build made no plot.",
-        "alter vselp dc = 0",
-        "ac dec 20 1k 10g",
-        "let sense_mag = mag(v(SA) - v(SB))",
-        "let chain_mag = mag(v(PA) - v(PB))",
-        "wrdata comparator_ac.txt sense_mag chain_mag",
-        "noise v(PA,PB) iprobe dec 20 1k 10g 1",
-        "setplot noise1",
-        "let density = onoise_spectrum^2",
-        "wrdata comparator_noise.txt density",
-        "alter vselp dc = -1",
         "",
         "* Each unit alone on IOUTP, then each parked with the reference",
         "dc vselo -1 30 1",
@@ -304,6 +328,7 @@ def trim_deck(header, netlist, units, trim_node_v):
     sinks = " ".join(f"sink{k}" for k in units)
     lines += [
         "",
+        FAST_DC,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -367,6 +392,7 @@ def switching_deck(header, netlist):
         "vmp IOUTP LOADP 0",
         "vmn IOUTN LOADN 0",
         "",
+        FAST_DC,
         f".tran 5p {t_stop * 1e9:.4f}n 0 50p",
         ".control",
         "set num_threads=1",
@@ -531,6 +557,7 @@ def characterise(folder, header=None, netlist=None, log=print):
             raise CharacteriseError(f"{name} does not name a file ({path!r})")
 
     # array, comparator and output impedance
+    run_deck(folder, "comparator", comparator_deck(header, netlist))
     text = run_deck(folder, "array", array_deck(header, netlist))
     point = figures(text, ["sink_unit0", "sink_reference", "trim_node_v"], folder / "array.log")
     out = read_columns(folder / "array_out.txt", ["i_p", "i_n", "i_ref"], UNITS + 1)
