@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from caldac import spectrum
+from caldac.measure import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 UNITS          = 31
@@ -27,7 +30,6 @@ CODES_FILE     = "codes.hex"
 IMAGE_FILE     = "caldac_model.vvp"
 PRE_RECORD     = "pre_record.txt"
 POST_RECORD    = "post_record.txt"
-RECORD_HEADER  = "index code settled_p settled_n charge_p charge_n"
 END_LINE       = f"end of {TOP}"
 
 SOURCES = ["model/caldac_model_tb.sv", "model/caldac_model.sv",
@@ -288,33 +290,14 @@ def parse(text):
 
 
 def read_record(path, rows=None):
-    """Columns of a record file as arrays, checked for header, count and finite values."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"record {path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].strip() != RECORD_HEADER:
-        raise ModelError(f"record {path} lacks the header {RECORD_HEADER!r}")
-    names = RECORD_HEADER.split()
-    values = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ModelError(f"record {path} line {number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values.append([float(value) for value in fields])
-        except ValueError:
-            raise ModelError(f"record {path} line {number} is garbled: {line!r}") from None
-    data = np.array(values, dtype=float).reshape(-1, len(names))
-    if rows is not None and data.shape[0] != rows:
-        raise ModelError(f"record {path} holds {data.shape[0]} rows, expected {rows}")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"record {path} holds values that are not finite")
-    if np.any(data[:, 0] != np.arange(data.shape[0])):
-        raise ModelError(f"record {path} rows are not indexed 0 to {data.shape[0] - 1}")
-    record = {name: data[:, column] for column, name in enumerate(names)}
-    record["index"] = record["index"].astype(int)
-    record["code"] = record["code"].astype(int)
+    """Columns of a record file as arrays, with exactly rows rows if given."""
+    try:
+        record = spectrum.read_record(path, min_samples=1)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    count = record["index"].size
+    if rows is not None and count != rows:
+        raise ModelError(f"record {path} holds {count} rows, expected {rows}")
     return record
 
 

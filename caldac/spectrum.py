@@ -48,7 +48,7 @@ def parse_row(path, number, line):
     return integers + reals
 
 
-def read_record(path):
+def read_record(path, min_samples=MIN_SAMPLES):
     """Columns of a per-sample record as arrays keyed by column name."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -76,9 +76,9 @@ def read_record(path):
             raise MeasureError(f"{path}:{number}: code {code} outside 0 to "
                                f"{stream.CODE_MAX}")
         rows.append(row)
-    if len(rows) < MIN_SAMPLES:
+    if len(rows) < min_samples:
         raise MeasureError(f"{path}: {len(rows)} samples, at least "
-                           f"{MIN_SAMPLES} needed")
+                           f"{min_samples} needed")
 
     columns = list(zip(*rows))
     record = {name: np.array(values, dtype=int)

@@ -237,9 +237,9 @@ def test_bad_codes_fail(tmp_path, codes, pre, message):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("model_record_garbled.txt", "garbled"),
-    ("model_record_no_header.txt", "header"),
-    ("model_record_nonfinite.txt", "not finite"),
+    ("model_record_garbled.txt", ":3: not a number"),
+    ("model_record_no_header.txt", ":1: header"),
+    ("model_record_nonfinite.txt", ":3: non-finite"),
 ])
 def test_bad_record_fails(case, message):
     with pytest.raises(model.ModelError, match=message):
@@ -247,8 +247,17 @@ def test_bad_record_fails(case, message):
 
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(model.ModelError, match="missing"):
+    with pytest.raises(model.ModelError, match="no such file"):
         model.read_record(tmp_path / "nothing.txt")
+
+
+def test_record_of_another_length_fails(tmp_path):
+    rows = [f"{index} {code} 3.2e-04 7.1e-04 8.0e-13 1.8e-12" for index, code in enumerate((3, 4, 5))]
+    path = tmp_path / "record.txt"
+    path.write_text("index code settled_p settled_n charge_p charge_n\n" + "\n".join(rows) + "\n")
+    assert model.read_record(path, 3)["code"].tolist() == [3, 4, 5]
+    with pytest.raises(model.ModelError, match="holds 3 rows, expected 4"):
+        model.read_record(path, 4)
 
 
 def test_unparsed_bench_line_fails():
