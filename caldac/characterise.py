@@ -431,6 +431,8 @@ def read_columns(path, columns, points=None):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise CharacteriseError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise CharacteriseError(f"{path}: no rows under the header")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise CharacteriseError(f"{path}: non-finite value")
@@ -446,7 +448,9 @@ def read_columns(path, columns, points=None):
 
 def crossing(x, y, what):
     """x where y crosses zero, by linear interpolation; exactly one crossing."""
-    signs = np.sign(y)
+    # a point exactly at zero counts with the positive side, so that it
+    # makes one crossing and not two
+    signs = np.where(np.asarray(y) >= 0, 1, -1)
     changes = np.nonzero(np.diff(signs) != 0)[0]
     if changes.size != 1:
         raise CharacteriseError(f"{what}: {changes.size} zero crossings in the "
@@ -499,9 +503,10 @@ def trim_elements(path, units):
         unary = [sink[e] - sink[e + 1] for e in range(7)]
         binary = [sink[4] - sink[8 + bit] for bit in (4, 3, 2, 1, 0)]
         weights = unary + binary
-        if max(abs(weight) for weight in weights) > measure.UNIT_AMPS:
+        largest = max(weights, key=abs)
+        if abs(largest) > measure.UNIT_AMPS:
             raise CharacteriseError(f"{path}: unit {k} has an element of "
-                                    f"{max(weights):.3g} A, more than a unit")
+                                    f"{largest:.3g} A, more than a unit")
         elements[k] = {"weights": weights, "mid_sink": float(sink[4])}
     return elements
 

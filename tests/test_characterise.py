@@ -57,8 +57,6 @@ def test_bad_table_fails(name, message):
     assert name in str(error.value)
 
 
-@pytest.mark.xfail(reason="read_columns indexes the empty table and raises "
-                          "IndexError, not CharacteriseError", strict=True)
 def test_table_without_rows_fails():
     with pytest.raises(CharacteriseError):
         characterise.read_columns(CASES / "char_header_only.txt", ["i_p"])
@@ -117,8 +115,6 @@ def test_other_crossing_counts_fail(y, count):
         characterise.crossing(x, y(x), "sweep")
 
 
-@pytest.mark.xfail(reason="a sweep point exactly at zero is counted as two "
-                          "sign changes, so the crossing is rejected", strict=True)
 def test_crossing_on_a_sweep_point():
     x = np.linspace(-1.0, 1.0, 21)
     assert characterise.crossing(x, x - x[13], "sweep") == pytest.approx(x[13])
@@ -224,9 +220,7 @@ def test_inverted_element_is_returned(tmp_path):
 
 @pytest.mark.parametrize("weight", [
     40e-6,
-    pytest.param(-40e-6, marks=pytest.mark.xfail(
-        reason="the message quotes the largest signed weight, not the "
-               "element beyond a unit", strict=True)),
+    -40e-6,
 ])
 def test_element_beyond_a_unit_fails(tmp_path, weight):
     units = [0, 1]
