@@ -21,22 +21,26 @@ UNITS          = 31
 REFERENCE      = 31
 ELEMENTS       = 12
 MID_SINK_AMPS  = 2.05e-6       # 127 LSB, what a trim DAC sinks at mid code
-TRIM_GROUP     = 8             # trim DACs a deck; setup time grows with its square
 LOAD_OHMS      = 25.0
 LOAD_FARADS    = 2e-12
 SIGNAL_HZ      = (6.1e6, 20e6)
 FIRING_SPACING = 15e-9         # StrongARM firings of one decision
 LATCH_DELAY    = 1e-9
-PROBE_SPAN     = 2.5e-6        # comparator offset sweep, +- amps on CALA
-PROBE_STEP     = 10e-9
+PROBE_SPAN     = 1.2e-6        # coarse threshold sweep, +- amps on CALA
+PROBE_STEP     = 20e-9         # fine threshold sweep step
 
 # Trim codes of the trim decks: u * 32 for u = 0 to 7, then mid code with one
 # binary bit set, bits 0 to 4
 TRIM_CODES = [32 * u for u in range(8)] + [128 + (1 << bit) for bit in range(5)]
 
+# Units whose parked current is simulated; the others take the mean ratio of
+# parked to output current of these four (section 3 of the note on the
+# model's block runs)
+PARKED_UNITS = 4
+
 # Switching transient: cells 0 to 7 (leaf CK0) move at these rising edges
 SWITCH_T0      = 5e-9
-SWITCH_EDGES   = (4, 8, 12, 16)
+SWITCH_EDGES   = (4, 8)
 SWITCH_CELLS   = 8
 SWITCH_TAIL    = 0.5e-9        # final value taken over the last 0.5 ns of a hold
 
@@ -89,17 +93,19 @@ def figures(text, names, source):
     return values
 
 
-def head(title, header, netlist, extra=()):
+def head(title, header, netlist, bias=True):
     lines = [title, f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'benches/ibias_source.spice'}", *extra, "",
-             "* Supplies and bias",
+             f".include {ROOT / 'benches/ibias_source.spice'}", "",
+             "* Supplies",
              "vvss  VSS  0 0",
              "vvdda VDDA 0 {vdd}",
-             "vvddd VDDD 0 {vdd}",
-             "iref IBREF 0 10u",
-             "xsource VDDA IBREF IBIAS ibias_source",
-             "cstim_ibias IBIAS 0 0.2p",
-             "xbias VDDA VSS IBIAS VBP VBC VBA bias", ""]
+             "vvddd VDDD 0 {vdd}", ""]
+    if bias:
+        lines += ["* Bias",
+                  "iref IBREF 0 10u",
+                  "xsource VDDA IBREF IBIAS ibias_source",
+                  "cstim_ibias IBIAS 0 0.2p",
+                  "xbias VDDA VSS IBIAS VBP VBC VBA bias", ""]
     return lines
 
 
@@ -116,13 +122,19 @@ def array_card(tail):
 # Array, comparator and output impedance
 # ------------------------------------------------------------------------------
 def threshold_sweep(name):
-    coarse = PROBE_SPAN / 10
+    # Under the sign-off header every DC point is solved from scratch (about
+    # 2.5 s), so the threshold is found in two short sweeps: a coarse one
+    # centred where the probe balances the two parked currents, and a fine
+    # one around its crossing, which is read by linear interpolation.
+    coarse = PROBE_SPAN / 4
     return [
-        f"dc iprobe {-PROBE_SPAN:g} {PROBE_SPAN:g} {coarse:g}",
+        f"let low = $balance - {2 * coarse:g}",
+        f"let high = $balance + {2 * coarse:g}",
+        f"dc iprobe $&low $&high {coarse:g}",
         "let v_out = v(PA) - v(PB)",
         "meas dc coarse when v_out=0",
-        f"let low = coarse - {coarse:g}",
-        f"let high = coarse + {coarse:g}",
+        f"let low = coarse - {PROBE_STEP:g}",
+        f"let high = coarse + {PROBE_STEP:g}",
         f"dc iprobe $&low $&high {PROBE_STEP:g}",
         "let i_a = i(vcala)",
         "let i_b = i(vcalb)",
@@ -130,12 +142,9 @@ def threshold_sweep(name):
         f"wrdata {name} i_a i_b v_out"]
 
 
-# With mismatch, most DC points of the array fell back to gmin stepping,
-# because each idle cell's SC node floats between two off switches. A 1 Tohm
-# shunt on every node ends that and moves no current by more than 2 pA. KLU
-# cuts the time of a point further, but ngspice runs no noise analysis with
-# it, so the comparator's AC and noise go in a deck of their own.
-FAST_DC = ".option klu rshunt=1e12"
+# KLU cuts the time of a point of the array. ngspice runs no noise analysis
+# with it, so the comparator's AC and noise go in a deck of their own.
+FAST_DC = ".option klu"
 
 
 def array_circuit(title, header, netlist):
@@ -250,6 +259,8 @@ def array_deck(header, netlist):
         "let sink_unit0 = i(vtr0)",
         "let sink_reference = i(vtr31)",
         "let trim_node_v = v(TR1)",
+        "let vbp_v = v(VBP)",
+        "echo \"vbp_v = $&vbp_v\"",
         "echo \"sink_unit0 = $&sink_unit0\"",
         "echo \"sink_reference = $&sink_reference\"",
         "echo \"trim_node_v = $&trim_node_v\"",
@@ -259,12 +270,16 @@ def array_deck(header, netlist):
         "let i_p = i(vmp)",
         "let i_n = i(vmn)",
         "let i_ref = i(vrefp)",
-        "wrdata array_out.txt i_p i_n i_ref",
-        "dc vselp -1 30 1",
+        "let vbp = v(VBP)",
+        "wrdata array_out.txt i_p i_n i_ref vbp",
+        f"dc vselp -1 {PARKED_UNITS - 1} 1",
         "let i_a = i(vcala)",
         "let i_b = i(vcalb)",
         "let i_ref = i(vrefp)",
-        "wrdata array_park.txt i_a i_b i_ref",
+        "let vbp = v(VBP)",
+        "wrdata array_park.txt i_a i_b i_ref vbp",
+        "let balance = i_b[1] - i_a[1]",
+        "set balance = \"$&balance\"",
         "",
         "* Comparator threshold with unit 0 parked, SWAP low and high: a coarse",
         "* sweep finds the crossing and a fine one around it is read",
@@ -298,11 +313,18 @@ def array_deck(header, netlist):
 # ------------------------------------------------------------------------------
 # Trim DACs
 # ------------------------------------------------------------------------------
-def trim_deck(header, netlist, units, trim_node_v):
+def trim_deck(header, netlist, units, trim_node_v, vbp):
     """Sink of each listed unit's trim DAC at the trim codes, into the trim
     node's own voltage."""
     lines = head(f"trim: trim DACs of units {units[0]} to {units[-1]}",
-                 header, netlist)
+                 header, netlist, bias=False)
+    # Under the sign-off header each DC point is solved from scratch, and a
+    # sweep with the bias block in the deck once found it in another state
+    # at one code (ff_1v98_85c, sample 1), which read as an element of the
+    # wrong sign in every DAC. VBP comes from the array deck's operating
+    # point, and the DACs' own mirror gates are checked for the same fault.
+    lines += ["* VBP of the array deck's operating point",
+              f"vvbp VBP 0 dc {vbp:.9g}", ""]
     index_to_code = (f"v(IDX) < 7.5 ? 32 * floor(v(IDX) + 0.5) : "
                      f"128 + pow(2, floor(v(IDX) + 0.5) - 8)")
     lines += [
@@ -335,7 +357,9 @@ def trim_deck(header, netlist, units, trim_node_v):
         "set wr_vecnames",
         f"dc vidx 0 {len(TRIM_CODES) - 1} 1",
         *[f"let sink{k} = i(vtr{k})" for k in units],
-        f"wrdata trim_{units[0]}.txt {sinks}",
+        f"let vg_first = v(xtrim{units[0]}.VG)",
+        f"let vg_last = v(xtrim{units[-1]}.VG)",
+        f"wrdata trim_{units[0]}.txt {sinks} vg_first vg_last",
         "quit",
         ".endc",
         ".end"]
@@ -446,6 +470,15 @@ def read_columns(path, columns, points=None):
     return result
 
 
+def steady(values, expected, what, tolerance=20e-6):
+    """A bias node that every point of a sweep must share, within 20 uV."""
+    worst = float(np.max(np.abs(np.asarray(values) - expected)))
+    if worst > tolerance:
+        raise CharacteriseError(f"{what} moved by {worst * 1e3:.3f} mV within "
+                                f"the sweep, so a point found another operating "
+                                f"point")
+
+
 def crossing(x, y, what):
     """x where y crosses zero, by linear interpolation; exactly one crossing."""
     # a point exactly at zero counts with the positive side, so that it
@@ -496,7 +529,10 @@ def noise_figures(path, gain):
 
 def trim_elements(path, units):
     """Each unit's 12 element currents from its sinks at TRIM_CODES."""
-    data = read_columns(path, [f"sink{k}" for k in units], len(TRIM_CODES))
+    data = read_columns(path, [f"sink{k}" for k in units] + ["vg_first", "vg_last"],
+                        len(TRIM_CODES))
+    for name in ("vg_first", "vg_last"):
+        steady(data[name], data[name][4], f"{path}: {name}")
     elements = {}
     for k in units:
         sink = data[f"sink{k}"]
@@ -564,16 +600,22 @@ def characterise(folder, header=None, netlist=None, log=print):
     # array, comparator and output impedance
     run_deck(folder, "comparator", comparator_deck(header, netlist))
     text = run_deck(folder, "array", array_deck(header, netlist))
-    point = figures(text, ["sink_unit0", "sink_reference", "trim_node_v"], folder / "array.log")
-    out = read_columns(folder / "array_out.txt", ["i_p", "i_n", "i_ref"], UNITS + 1)
-    park = read_columns(folder / "array_park.txt", ["i_a", "i_b", "i_ref"], UNITS + 1)
+    point = figures(text, ["sink_unit0", "sink_reference", "trim_node_v",
+                           "vbp_v"], folder / "array.log")
+    out = read_columns(folder / "array_out.txt", ["i_p", "i_n", "i_ref", "vbp"], UNITS + 1)
+    park = read_columns(folder / "array_park.txt", ["i_a", "i_b", "i_ref", "vbp"],
+                        PARKED_UNITS + 1)
+    for name, sweep in (("array_out.txt", out), ("array_park.txt", park)):
+        steady(sweep["vbp"], point["vbp_v"], f"{folder / name}: VBP")
 
     # Units sink MID_SINK_AMPS in the array deck, unit 0 its own DAC's
     # current. Each is brought back to that fixed sink, and the trim deck's
     # mid-code sink is taken off again below.
     base_sink = [point["sink_unit0"]] + [MID_SINK_AMPS] * (UNITS - 1)
     unit_out = out["i_p"][1:] - out["i_p"][0]
-    unit_park = park["i_a"][1:]
+    ratio = park["i_a"][1:] / unit_out[:PARKED_UNITS]
+    unit_park = np.concatenate([park["i_a"][1:],
+                                unit_out[PARKED_UNITS:] * ratio.mean()])
     # REFP also takes the reference's own bleed, which alone stays there
     # while the reference is parked
     ref_out = float(np.mean(out["i_ref"]) - np.mean(park["i_ref"][1:]))
@@ -610,13 +652,12 @@ def characterise(folder, header=None, netlist=None, log=print):
     out_c = [float(y["y_im"][0]) / omega_signal for y in admittance]
     zout_20mhz = [1 / abs(complex(y["y_re"][-1], y["y_im"][-1])) for y in admittance]
 
-    # trim DACs, in groups
-    elements = {}
-    for first in range(0, UNITS, TRIM_GROUP):
-        units = list(range(first, min(first + TRIM_GROUP, UNITS)))
-        run_deck(folder, f"trim_{first}",
-                 trim_deck(header, netlist, units, point["trim_node_v"]))
-        elements.update(trim_elements(folder / f"trim_{first}.txt", units))
+    # trim DACs of every unit in one deck, since each DC point costs about the
+    # same whatever the deck holds
+    units = list(range(UNITS))
+    run_deck(folder, "trim", trim_deck(header, netlist, units,
+                                       point["trim_node_v"], point["vbp_v"]))
+    elements = trim_elements(folder / "trim_0.txt", units)
 
     # switching
     run_deck(folder, "switching", switching_deck(header, netlist))

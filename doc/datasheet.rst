@@ -210,7 +210,69 @@ The blocks other than the comparator come from the power bench at revision
 947ffde, and the comparator from comparator_power at revision 61dba89. The
 FSM runs as a d_cosim image, which draws no supply current.
 
-7. Results
+7. Real-number model
+====================
+
+The real-number model (model/caldac_model.sv) holds the analog blocks around
+the logic's own RTL: the thermometer decoder and cal_fsm run unchanged inside
+it, so the calibration of all 31 cells is the state machine's own search. Its
+parameters come from block simulations that the model and whole benches make
+at their own corner and mismatch sample, through the sign-off header and
+netlist, so the drawn array enters with its extraction. No bench reads
+another's results. The blocks and what each gives the model are listed below.
+
+==============================  ==================================  ==========================================
+Block simulation                Circuit                             Model parameters
+==============================  ==================================  ==========================================
+Array, DC sweeps                Drawn array, bias, comparator;      Each unit's current on the output and when
+                                unit trim nodes at the mid-code     parked, the reference's, the bleeds on
+                                sink, unit 0 and the reference on   IOUTP and IOUTN, the comparator's
+                                their own DACs                      threshold with SWAP low and high
+Array, AC at 6.1 and 20 MHz     The same, 0 and 31 units on IOUTP   Conductance and capacitance of the array
+                                                                    at IOUTP against the code
+Comparator, AC and .noise       The same, unit 0 and the reference  Sense-node and preamplifier poles, noise
+                                parked                              of one firing and its correlation 15 ns on
+Trim decks, DC sweep            Eight trim DACs a deck into the     The current of each of the 12 elements of
+                                trim node's voltage, 13 codes       every unit's DAC, with its sign
+Switching transient             Eight cells on leaf CK0 with their  Effective delay of a cell's current
+                                drivers and the clock tree          turning on and off, from the load charge
+==============================  ==================================  ==========================================
+
+The comparator's noise is an estimate from .noise, because the transient is
+noiseless. The model draws it for each firing, seeded from the mismatch
+sample, and correlates it between the three firings of a decision. The
+latch's own offset is divided by the preamplifier gain and is not in the
+model, and the latch decides 1 ns after CMPCLK rises.
+
+Each period the model adds the steered unit currents and the bleed on each
+output, divides them between the 25 ohm load and the array's conductance,
+and takes from the load's charge what the load and the array capacitance
+store as the output moves, and what each switching cell's delay withholds.
+The record holds the settled load currents at the end of each period and
+the charge each load took over it.
+
+The spectrum is taken from the differential charge per period of the
+noise-shaped 6.1 MHz stream at -1 dBFS, once with every trim at mid code and
+once after calibration, by caldac/spectrum.py. The rules are given below.
+
+=============================  ==============================================
+Item                           Value
+=============================  ==============================================
+Samples                        16,000 after 1,000 warm-up samples (244 tone
+                               periods, coherent)
+Window                         Periodic Hann
+Bin                            25 kHz; band up to 20 MHz is bins 3 to 800
+Tone power                     Its bin and one either side
+Bins left out of the search    0 to 2 (DC) and the tone bin +-2
+Spur power                     A local maximum and one bin either side
+=============================  ==============================================
+
+The ideal stream alone reads 86.1 dBc at 16,000 samples, set by the shaped
+noise near 19.8 MHz.
+
+MODEL_RESULTS
+
+8. Results
 ==========
 
 The cell array is drawn, so the zout, step, startup and calib benches simulate
@@ -315,7 +377,7 @@ doc/layout_png.py.
 .. image:: whole.png
 .. image:: cell_array.png
 
-8. Limitations
+9. Limitations
 ==============
 
 The drivers, trim DACs and comparator stay schematic with estimated wire

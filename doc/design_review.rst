@@ -365,9 +365,9 @@ the item stands in signoff/pending.
 
 The drawn revision's netlists, benches and a CI run of a clean clone of
 revision 6e76d30 were read against the specification. The findings E1 to E8
-and E11 below are repaired at this revision, and E9 and E10 belong to the
-real-number model. Each row gives the failing case, the fix, the run that
-covers it and that run's status.
+and E11 were repaired first, and E9 and E10 with the real-number model. Each
+row gives the failing case, the fix, the run that covers it and that run's
+status.
 
 .. list-table::
    :header-rows: 1
@@ -508,6 +508,27 @@ covers it and that run's status.
        "Power exceeded the budget of the plan"). The cells, trim DACs and
        clock tree exceed their budget lines, and the total stays inside
        the specification's 8 mW.
+   * - E9
+     - high
+     - A separate agree bench would repeat the whole-DAC transistor run at
+       every corner: three more runs of 27 to 29 minutes and 4.9 GB each,
+       and six at once exceed the 23 GB machine.
+     - whole is a command bench (caldac/whole_bench.py). It runs
+       benches/whole.sp through the sign-off header and netlist as before,
+       then the model's block simulations in the same run, and the model on
+       the same 104 codes with every trim at mid code, as the transistor run
+       holds the FSM in reset. It prints agree_lsb, the largest difference
+       of the settled differential output over the 100 judged samples.
+     - whole at every corner (model_agreement row); CI within 90 minutes.
+     - E9_STATUS
+   * - E10
+     - medium
+     - The datasheet's recalibration rule (14 K) was a linear estimate from
+       two samples, and signoff reported every recal run as failed, because
+       the FSM's d_cosim cannot run again after a reset.
+     - E10_FIX
+     - E10_TEST
+     - E10_STATUS
    * - E11
      - low
      - The readouts before trim (1.3 to 1.8 us) fell in the start-up. The

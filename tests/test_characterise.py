@@ -121,8 +121,7 @@ def test_crossing_on_a_sweep_point():
 
 
 def threshold_file(path, offset, gain=4e4):
-    coarse = characterise.PROBE_SPAN / 10
-    probe = np.arange(-coarse, 3 * coarse + 1e-12, characterise.PROBE_STEP)
+    probe = np.arange(-1e-6, 1e-6 + 1e-12, characterise.PROBE_STEP)
     i_a = 32.30e-6 + 0.002 * probe
     i_b = 32.10e-6 - 0.001 * probe
     v_out = gain * (i_a + probe - i_b - offset)
@@ -186,7 +185,7 @@ def element_weights(units, seed=3):
     return {unit: nominal * row for unit, row in zip(units, spread)}
 
 
-def trim_file(path, weights, codes=characterise.TRIM_CODES, leakage=3e-9):
+def trim_file(path, weights, codes=characterise.TRIM_CODES, leakage=3e-9, vg=None):
     # Sinks follow the model's own element order, so the weights read back
     # are the ones the model applies.
     units = sorted(weights)
@@ -196,7 +195,19 @@ def trim_file(path, weights, codes=characterise.TRIM_CODES, leakage=3e-9):
                                                for element in range(model.ELEMENTS)
                                                if model.sinks(element, code))
                                  for code in codes]))
-    return write_table(path, ["v-sweep"] + [f"sink{unit}" for unit in units], columns)
+    gate = np.full(len(codes), 0.7) if vg is None else np.asarray(vg)
+    columns += [gate, np.full(len(codes), 0.7)]
+    return write_table(path, ["v-sweep"] + [f"sink{unit}" for unit in units]
+                       + ["vg_first", "vg_last"], columns)
+
+
+def test_mirror_gate_that_moves_fails(tmp_path):
+    units = [0, 1]
+    gate = np.full(len(characterise.TRIM_CODES), 0.7)
+    gate[-1] += 1e-3
+    path = trim_file(tmp_path / "trim_0.txt", element_weights(units), vg=gate)
+    with pytest.raises(CharacteriseError, match="vg_first moved by 1.000 mV"):
+        characterise.trim_elements(path, units)
 
 
 def test_element_weights_read_back(tmp_path):

@@ -47,13 +47,13 @@ minutes on eight cores.
 | Calibrated unit error against the reference | 0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss), 0.02 to 0.15 % (ff) | 0.25 % | all three, five mismatch samples each | calib, extracted array |
 | Unit error before trim, reported | 0.35 to 1.68 % | none | all three, five samples each | calib, extracted array |
 | Trim DAC worst DNL | 0.08 to 0.32 LSB over 60 samples (tt) | 0.5 LSB budget | tt_1v80_27c | trim_dac, `signoff sim --samples 60`, revision 0247d2e, schematic |
-| Recalibration step | 14 K, linear estimate from two samples | none | tt_1v80_27c | make recal on the working tree before revision 9449b5c (recalibration note) |
+MODEL_README_ROWS
 | IBIAS pin voltage | 0.70 V (ff), 0.74 V (tt), 0.79 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 | Full-scale supply sensitivity | 1.15 %/V (ss, tt), 1.32 %/V (ff), 0.49 to 0.63 %/V with the IBIAS source held | none | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 
 The specification's rows that are not met yet and the parts not built yet
-(the real-number model and its benches, the logic bench, the stock flow) are
-listed in `signoff/pending`, which CI prints. The datasheet is
+(the logic bench, the stock flow) are listed in `signoff/pending`, which CI
+prints. The datasheet is
 doc/datasheet.rst, the review record doc/design_review.rst, the runs at the
 crossings of the ranges doc/crossings.rst, and each design failure has a note
 under doc/notes.
@@ -64,7 +64,7 @@ On a fresh machine of this kind (sky130A under `$PDK_ROOT`, ngspice,
 Icarus Verilog and Yosys on the path), run from the project root:
 
 ```
-make whole    # the whole DAC on transistors at tt_1v80_27c, figures printed
+make whole    # the whole DAC on transistors at tt_1v80_27c, then the model on its stream
 make test     # builds from source and runs the unit tests
 ```
 
@@ -73,8 +73,9 @@ Both install the Debian and PyPI packages the project uses first
 `make whole` takes 15 to 30 minutes on one core, with the machine's load, and 5 GB of memory. `make layout`
 draws the cell array into build/layout, and `make extracted` writes the
 array's extraction with its n-well sidewalls, which the benches simulate.
-`make recal` calibrates at tt_1v80_27c and reads the held trim at -40 C and
-85 C (two samples, about 35 minutes on two cores).
+`make recal` calibrates the model at each corner's own temperature from its
+block simulations and reads the held trims at the other two of -40 C, 27 C
+and 85 C, over three samples a corner (recalibration note).
 
 ## 4. Sign-off
 
@@ -82,8 +83,9 @@ The project needs the sign-off command `signoff`, which is installed on the
 machine. CI runs `signoff run` on signoff/caldac.toml and signoff/cell_array.toml
 (the drawn array: DRC, LVS, extraction and zout) over every bench at the
 three corners, with fixed-seed mismatch samples where the specification asks
-for them. The planted faults are a driver slip that the step bench must catch
-(in signoff/caldac.toml) and a missing via in the drawn array that LVS must
+for them. The planted faults are a driver slip that the step bench must catch and a
+trim DAC slip that the model bench's SFDR row must catch (both in
+signoff/caldac.toml), and a missing via in the drawn array that LVS must
 catch (in signoff/cell_array.toml). Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
@@ -97,7 +99,8 @@ The folders are listed below.
 | spice/ | One hand-written subcircuit a file; `netlists.py` writes the array, the top and the step, zout, startup and power decks, and `well_sidewall.py` adds the n-well sidewalls to the array extraction |
 | rtl/ | SystemVerilog of the decoder and the calibration FSM, and the scripts that turn them into kit-cell SPICE and a d_cosim image |
 | benches/ | ngspice testbenches |
-| caldac/ | Python package: stream, stimulus writer and measurements |
+| caldac/ | Python package: stream, stimulus writer, measurements and spectrum, the model's block simulations, and the model and whole benches |
+| model/ | Real-number SystemVerilog model of the core around the logic's RTL, and its run harness |
 | layout/ | The klayout.db script of the cell array, and the configuration with which `make extracted` has the array extracted |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
