@@ -125,7 +125,9 @@ def threshold_sweep(name):
     # Under the sign-off header every DC point is solved from scratch (about
     # 2.5 s), so the threshold is found in two short sweeps: a coarse one
     # centred where the probe balances the two parked currents, and a fine
-    # one around its crossing, which is read by linear interpolation.
+    # one around its crossing, which is read by linear interpolation. The
+    # coarse crossing missed the true one by more than 20 nA in two samples,
+    # so the fine sweep spans five of its steps either side.
     coarse = PROBE_SPAN / 4
     return [
         f"let low = $balance - {2 * coarse:g}",
@@ -133,8 +135,8 @@ def threshold_sweep(name):
         f"dc iprobe $&low $&high {coarse:g}",
         "let v_out = v(PA) - v(PB)",
         "meas dc coarse when v_out=0",
-        f"let low = coarse - {PROBE_STEP:g}",
-        f"let high = coarse + {PROBE_STEP:g}",
+        f"let low = coarse - {5 * PROBE_STEP:g}",
+        f"let high = coarse + {5 * PROBE_STEP:g}",
         f"dc iprobe $&low $&high {PROBE_STEP:g}",
         "let i_a = i(vcala)",
         "let i_b = i(vcalb)",
@@ -698,6 +700,7 @@ def characterise(folder, header=None, netlist=None, log=print):
         "ref_ua": ref_out * 1e6,
         "park_delta_pct": float(100 * np.max(np.abs(
             np.array(unit_park_mid) / units - 1))),
+        "ref_park_delta_pct": 100 * (ref_park / ref_out - 1),
         "trim_lsb_na": float(np.mean([elements[k]["weights"][11] for k in range(UNITS)]) * 1e9),
         "offset0_pct": 100 * thresholds[0] / ref_out,
         "offset1_pct": 100 * thresholds[1] / ref_out,

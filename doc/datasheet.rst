@@ -270,7 +270,38 @@ Spur power                     A local maximum and one bin either side
 The ideal stream alone reads 86.1 dBc at 16,000 samples, set by the shaped
 noise near 19.8 MHz.
 
-MODEL_RESULTS
+The model bench's figures over three mismatch samples at each corner are
+given below (model, signoff sim at revision 626454d, extracted array). The
+transistor calib bench's calibrated error of its four units over five
+samples stands beside the model's error of all 31 cells, which carries the
+decision noise. The spectrum after calibration is set at every corner by the
+shaped noise near 19.8 MHz, the same bin as the ideal stream's, and before
+calibration by the second or third harmonic.
+
+===============================  ==================  ==================  ==================
+Figure                           tt_1v80_27c         ss_1v62_m40c        ff_1v98_85c
+===============================  ==================  ==================  ==================
+Calibration clocks, 31 cells     624.05              624.05              624.05
+SFDR after calibration (dBc)     86.07 to 86.20      86.05 to 86.19      86.06 to 86.24
+SFDR with trims at mid code      58.7 to 74.2        57.7 to 73.3        59.4 to 74.9
+Largest calibrated error, 31     0.062 to 0.071 %    0.058 to 0.108 %    0.063 to 0.091 %
+cells, noise in (model)
+Calibrated error, four units     0.04 to 0.17 %      0.02 to 0.11 %      0.02 to 0.15 %
+(calib, transistors)
+Unit spread before trim          1.08 to 1.89 %      1.21 to 2.10 %      1.00 to 1.75 %
+Comparator threshold, SWAP low   -0.11 to +0.66 %    -0.15 to +0.63 %    -0.06 to +0.70 %
+Noise of one firing, 1 sigma     0.041 to 0.043 %    0.034 %             0.050 to 0.052 %
+Passes ending at a range end     0                   0                   0
+===============================  ==================  ==================  ==================
+
+The thresholds with SWAP high are the same within 0.003 % of I_u with the
+opposite sign, so the chopped search cancels them. Percentages are of the
+reference cell's current. A unit's parked current exceeds its output current
+by 0.037 to 0.074 % over these runs, and the reference's exceeded its own by
+0.052 % in a tt sample outside them, so the difference largely cancels in the
+trim. The model bench prints the reference's figure as ref_park_delta_pct.
+
+.. image:: spectrum.png
 
 8. Results
 ==========
@@ -345,6 +376,31 @@ revision 97b1d50 unless the run column says otherwise.
      - reported
      - all three, five samples each
      - calib, extracted array
+   * - Settled output, model against transistors, 100 samples
+     - 0.0079 LSB (tt)
+     - 0.2 LSB
+     - all three in CI
+     - whole, signoff sim at revision 626454d
+   * - Calibration clocks, all 31 cells
+     - 624.05
+     - 4096
+     - all three, three samples each
+     - model, signoff sim at revision 626454d
+   * - In-band SFDR after calibration, 6.1 MHz at -1 dBFS
+     - 86.05 to 86.24 dBc
+     - 60 dBc (66 dBc stretch)
+     - all three, three samples each
+     - model, signoff sim at revision 626454d
+   * - The same with every trim at mid code, no row
+     - 57.7 to 74.9 dBc
+     - none
+     - all three, three samples each
+     - model, signoff sim at revision 626454d
+   * - Largest calibrated error of the 31 cells, decision noise in
+     - 0.058 to 0.108 %
+     - none
+     - all three, three samples each
+     - model, signoff sim at revision 626454d
    * - Decision noise, 3 sigma after majority and passes
      - 0.069 % (ss), 0.083 % (tt), 0.099 % (ff)
      - 0.10 % budget
@@ -381,9 +437,8 @@ doc/layout_png.py.
 ==============
 
 The drivers, trim DACs and comparator stay schematic with estimated wire
-loads. The n-well sidewalls of the array are added to Magic's extraction from
+loads. The model's decision noise is an estimate from .noise, and the model
+leaves out the latch's own offset and the clock skew between cells. The n-well sidewalls of the array are added to Magic's extraction from
 the kit's junction figures at one reverse bias (0.6 V), so they do not follow
 the voltage of their nodes. The recalibration step of section 4 comes from
-two samples at the typical corner. The real-number model, its agreement
-with the transistors in the whole bench, the logic bench and the stock flow
-are not built. The open items are listed in signoff/pending, which CI prints.
+two samples at the typical corner. The logic bench and the stock flow are not built. The open items are listed in signoff/pending, which CI prints.

@@ -520,7 +520,11 @@ status.
        holds the FSM in reset. It prints agree_lsb, the largest difference
        of the settled differential output over the 100 judged samples.
      - whole at every corner (model_agreement row); CI within 90 minutes.
-     - E9_STATUS
+     - Met at tt_1v80_27c: agree_lsb 0.0079 LSB, with error_lsb 0.0084
+       LSB and 6.37 mW, as before (whole, signoff sim at revision 626454d,
+       38 minutes for the transistor run on a machine loaded with 13
+       simulations and 8 for the block simulations and the model). The
+       other corners are judged in CI.
    * - E10
      - medium
      - The datasheet's recalibration rule (14 K) was a linear estimate from

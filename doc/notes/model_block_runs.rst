@@ -35,15 +35,28 @@ deck read i(vmp) = 335.00 uA under it and 339.72 uA without it, so the kit's
 models evaluate differently, and the block figures would no longer match the
 transistor benches, which signoff runs under it.
 
+Two more faults showed in the figures of the first full set of runs. With
+the trim DACs in four decks of eight, each deck drew the same mismatch for its
+DACs, so units 0, 8, 16 and 24 had identical trim DACs. And at ff_1v98_85c,
+sample 1, the point of code 144 found the bias block in another state in
+every DAC of one deck, which read as an element of the wrong sign and left
+cells 1 % off after calibration.
+
 3. Fix
 ======
 
-Every block deck runs under the sign-off's start-up file. The trim DACs are
-simulated eight to a deck with their steering lines driven from the code, the
-array deck sinks a fixed mid-code current at the unit trim nodes and gives
-each unit its own DAC's currents back from those decks, and the comparator's
-AC and noise run in a deck of their own with the sparse solver. The threshold
-of the comparator is found by a five-point sweep centred where the probe
-balances the two parked currents, then a three-point sweep of 20 nA steps
-around its crossing. The switching transient steps eight cells once each way.
-The run times are recorded in the transient-cost note.
+Every block deck runs under the sign-off's start-up file. All 31 unit trim
+DACs sit in one deck, with VBP from the array deck's operating point and
+their steering lines driven from the code, and the deck fails if a DAC's
+mirror gate moves by more than 20 uV between codes. The array deck sinks a
+fixed mid-code current at the unit trim nodes and gives each unit its own
+DAC's currents back from the trim deck, and it fails if VBP moves within a
+sweep. Only units 0 to 3 are parked in a sweep of their own. The others take
+the mean ratio of parked to output current of those four, which spread by
+0.008 % in a tt sample that measured all 31. The comparator's AC and noise run
+in a deck of their own with the sparse solver. The threshold of the
+comparator is found by a five-point sweep centred where the probe balances
+the two parked currents, then an eleven-point sweep of 20 nA steps around its
+crossing. The coarse crossing alone missed the true one by more than 20 nA in
+two samples. The switching transient steps eight cells once each way. The
+run times are recorded in the transient-cost note.

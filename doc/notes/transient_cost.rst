@@ -162,3 +162,26 @@ The fifteen calib samples run in three waves of five and end at 25 minutes.
 zout, step and startup follow in about 4 minutes, the whole runs end at 45
 minutes, and the planted fault's step runs at 49 minutes. The build, the unit
 tests and cell_array's sign-off take about one minute more.
+
+8. The model and whole benches
+==============================
+
+The model bench and the second half of the whole bench run the model's
+block simulations (note "The model's block simulations ran too long"). The
+times below were read from ``signoff sim`` runs at revision 626454d, with
+nine model runs, one whole run and two to three runs of other work on the
+eight cores at once (a load of about 13), so they are upper bounds.
+
+=============  =====================  ==========================================
+Bench          Time a run             Run
+=============  =====================  ==========================================
+model          9.8 to 11.6 min, of    model, every corner, three samples each,
+               which the model itself signoff sim at revision 626454d
+               0.1 to 0.3 min, 0.7 GB
+whole          38.4 min transistors,  whole, tt_1v80_27c, signoff sim at
+               7.8 min blocks and     revision 626454d
+               model, 4.9 GB
+=============  =====================  ==========================================
+
+The CI run of the issue's last revision gives the times at CI's own load;
+they are recorded in the review record beside the figures they made.
