@@ -28,12 +28,20 @@ test: all
 whole: all
 	signoff sim signoff/caldac.toml whole --corner tt_1v80_27c
 
-# Calibration at the typical corner, with its codes then held and read at
-# -40 C and 85 C in the same run. Two samples side by side take 35 to 50
-# minutes, so the target is kept out of all and test.
-recal: all
-	$(PYTHON) -m caldac.recal --out build/recal
-	signoff sim build/recal/recal.toml recal --corner tt_1v80_27c --samples 2 -j 2
+# Trims calibrated at each corner's own temperature and held at -40, 27 and
+# 85 C, three mismatch samples a corner. A run takes about 40 minutes and
+# the nine take close to four hours two at a time, so the target is kept out
+# of all and test. A corner whose runs fail does not stop the others, and
+# the summary lists every failed run.
+RECAL_CORNERS = tt_1v80_27c ss_1v62_m40c ff_1v98_85c
+
+recal: extracted
+	mkdir -p build/recal
+	for corner in $(RECAL_CORNERS); do \
+	    signoff sim signoff/caldac.toml recal --corner $$corner --samples 3 -j 2 \
+	        --out build/recal/$$corner 2>&1 | tee build/recal/$$corner.log; \
+	done
+	$(PYTHON) -m caldac.recal summary --out build/recal --samples 3 $(RECAL_CORNERS)
 
 # Rewrites the committed array netlists and decks from their generator
 netlists:

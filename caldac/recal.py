@@ -1,38 +1,29 @@
 # ==============================================================================
-# recal.py : recalibration deck built from the calib bench
+# recal.py : calibrated trims held across a temperature change
 # ==============================================================================
 
-# Writes OUT/recal.sp and its sign-off configuration OUT/recal.toml (default
-# OUT is build/recal, never committed) from benches/calib.sp.
-
 import argparse
+import math
 import os
 import pathlib
 import re
 import sys
+import time
 
-from caldac.steering import STEERING
+from caldac import characterise, model
+from caldac.measure import MeasureError
+from caldac.model_bench import folder_from_environment, seed_from
 
-CALIB_DECK = pathlib.Path("benches/calib.sp")
-OUT_DIR = pathlib.Path("build/recal")
+TEMPERATURES = (-40, 27, 85)
+LIMIT_PCT    = 0.25
+SAMPLES      = 3
+BENCH        = "recal"
 
-UNITS = 4
-BITS = 8
-READ_TEMPS = (27, -40, 85)
-LOGIC_THRESHOLD = 0.8
-
-# Reference park around the bleed window, in ns
-REFPARK_LEAD = 200
-REFPARK_TAIL = 50
-
-# Largest readout step, in ns. The readouts carry no d_cosim instance, so the
-# 2.5 ns floor of the calibration does not apply.
-READ_STEP = 5
-
-# Window measures of the calib deck, repeated in the control section
-POST_MEASURES = ["outp_base_post", "refp_bleed"] + [f"{kind}{unit}_post"
-                                                    for unit in range(UNITS)
-                                                    for kind in ("cell", "ref")]
+TEMP_LINE   = re.compile(r"^\s*\.temp\b", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+ERROR_LINE  = re.compile(r"^error: .*$", re.MULTILINE)
+FAILED_RUNS = re.compile(r"(\d+) of \d+ runs failed: (.*)")
+FAILED_PATH = re.compile(r"; see (\S+)/command\.log")
 
 
 class RecalError(Exception):
@@ -40,267 +31,276 @@ class RecalError(Exception):
 
 
 def temp_tag(temp):
-    return f"m{-temp}c" if temp < 0 else f"{temp}c"
+    text = f"{abs(temp):g}".replace(".", "p")
+    return f"m{text}" if temp < 0 else text
 
 
 # ------------------------------------------------------------------------------
-# Reading the calib deck
+# Header at another temperature
 # ------------------------------------------------------------------------------
-def cards(lines):
-    """Index of each card's first line, with its continuation lines joined."""
-    joined = []
-    for number, line in enumerate(lines):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((number, line.strip()))
-    return joined
-
-
-def find_card(lines, pattern, what):
-    hits = [(number, text) for number, text in cards(lines)
-            if re.match(pattern, text, re.IGNORECASE)]
+def temp_line_index(lines):
+    hits = [number for number, line in enumerate(lines) if TEMP_LINE.match(line)]
     if len(hits) != 1:
-        raise RecalError(f"calib deck: expected one {what}, found {len(hits)}")
+        raise RecalError(f"the header holds {len(hits)} .temp lines, expected one")
     return hits[0]
 
 
-def window_measures(lines, stimulus, wanted):
-    """The wanted avg measures of the deck as control commands, windows resolved."""
-    found = {}
-    for _, text in cards(lines):
-        match = re.match(r"\.meas\s+tran\s+(\w+)\s+(avg\s+\S+\s+from=\S+\s+to=\S+)$",
-                         text, re.IGNORECASE)
-        if not match or match.group(1) not in wanted:
+def header_temp(text):
+    lines = text.splitlines()
+    line = lines[temp_line_index(lines)]
+    fields = line.split()
+    try:
+        return float(fields[1])
+    except (IndexError, ValueError):
+        raise RecalError(f"the header's .temp line {line.strip()!r} holds no number") from None
+
+
+def header_at(text, temp):
+    """The header with its one .temp line set to temp and every other line kept."""
+    lines = text.splitlines(keepends=True)
+    lines[temp_line_index(lines)] = f".temp {temp:g}\n"
+    return "".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Errors, drift and the step to the limit
+# ------------------------------------------------------------------------------
+def cell_errors(params, trims):
+    """Each cell's output current at its held trim against the reference, as a fraction."""
+    if sorted(trims) != list(range(model.UNITS)):
+        raise RecalError(f"trims of {len(trims)} cells, expected {model.UNITS}")
+    reference = float(params["ref_out_amps"])
+    if not reference > 0:
+        raise RecalError(f"reference current {reference:g} A is not positive")
+    return [model.cell_amps(params, cell, trims[cell]) / reference - 1
+            for cell in range(model.UNITS)]
+
+
+def drift_rates(errors, own):
+    """Change of each cell's error per kelvin of step from own towards each
+    other temperature, as (temperature, cell, rate)."""
+    rates = []
+    for temp, values in errors.items():
+        if temp == own:
             continue
-
-        def resolve(param):
-            name = param.group(1)
-            if name not in stimulus:
-                raise RecalError(f"calib stimulus: no parameter {name} for measure "
-                                 f"{match.group(1)}")
-            return stimulus[name]
-
-        found[match.group(1)] = re.sub(r"\{(\w+)\}", resolve, match.group(2))
-    return found
+        span = abs(temp - own)
+        rates += [(temp, cell, (value - errors[own][cell]) / span)
+                  for cell, value in enumerate(values)]
+    if not rates:
+        raise RecalError("no temperature besides the calibration's own")
+    return rates
 
 
-def stimulus_params(path):
-    params = {}
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)=(\S+)", line):
-                params[name] = value
-    return params
+def step_to_limit(residual, rate, limit):
+    """Kelvin of step after which residual + rate * step first reaches +-limit."""
+    if abs(residual) >= limit:
+        return 0.0
+    if rate == 0:
+        return math.inf
+    return (limit - math.copysign(1, rate) * residual) / abs(rate)
 
 
-def nanoseconds(value, what):
-    match = re.fullmatch(r"([0-9.]+)([nu])", value or "")
-    if not match:
-        raise RecalError(f"{what} missing or not in ns or us ({value!r})")
-    return float(match.group(1)) * (1000 if match.group(2) == "u" else 1)
+def recal_figures(errors, own, limit=LIMIT_PCT / 100):
+    """Printed figures from the held errors, keyed by temperature."""
+    figures = {"error_own_pct": 100 * max(abs(value) for value in errors[own])}
+    for temp, values in errors.items():
+        if temp != own:
+            figures[f"error_{temp_tag(temp)}_pct"] = 100 * max(abs(value) for value in values)
+
+    rates = drift_rates(errors, own)
+    figures["drift_pct_per_k"] = 100 * max(abs(rate) for _, _, rate in rates)
+    step = min(step_to_limit(errors[own][cell], rate, limit) for _, cell, rate in rates)
+    if math.isinf(step):
+        raise RecalError("no cell drifts with temperature, so no step to the limit")
+    figures["recal_step_k"] = step
+    return figures
 
 
 # ------------------------------------------------------------------------------
-# Writing the recal deck
+# Command bench
 # ------------------------------------------------------------------------------
-def rebase_include(line, deck_dir, out_dir):
-    target = line.split(None, 1)[1].strip()
-    resolved = os.path.normpath(deck_dir / target)
-    return f".include {os.path.relpath(resolved, out_dir)}"
+def own_temperature(header_text):
+    text = os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        own = float(text)
+    except ValueError:
+        raise RecalError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    if header_temp(header_text) != own:
+        raise RecalError(f"the header's .temp is {header_temp(header_text):g}, "
+                         f"SIGNOFF_TEMP is {own:g}")
+    return int(own) if own == int(own) else own
 
 
-def hold_sources():
-    lines = []
-    for unit in range(UNITS):
-        for bit in range(BITS):
-            # braces in a B-source are substituted as bare text, so the bit
-            # needs its own parentheses
-            level = (f"({{floor(code{unit}/{2 ** bit})-2*floor(code{unit}/{2 ** (bit + 1)})}})"
-                     f"*{{vdd}}")
-            lines.append(f"bhold{unit}_{bit} HTRIM{unit}_{bit} VSS "
-                         f"v={{hold}}>0.5 ? {level} : v(TRIM{unit}_{bit})")
-    return lines
+def run(folder):
+    header = pathlib.Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not header.is_file():
+        raise RecalError(f"SIGNOFF_HEADER does not name a file ({str(header)!r})")
+    header_text = header.read_text()
+    own = own_temperature(header_text)
+    temps = [own] + [temp for temp in TEMPERATURES if temp != own]
+    seed = seed_from(os.environ.get("SIGNOFF_SEED", ""))
+    start = time.monotonic()
+
+    # Each temperature runs the same netlist under a header that differs only
+    # in its .temp line, and the header's seed line draws the mismatch, so
+    # every temperature sees the same mismatch sample.
+    params, figures = {}, {}
+    for temp in temps:
+        tag = temp_tag(temp)
+        copy = folder / f"header_{tag}.spice"
+        copy.write_text(header_at(header_text, temp))
+        params[temp], _ = characterise.characterise(folder / f"blocks_{tag}", str(copy), netlist)
+        figures[f"ref_{tag}_ua"] = 1e6 * float(params[temp]["ref_out_amps"])
+
+        # calibration at the corner's own temperature, trims then held
+        if temp == own:
+            result = model.run(params[own], [], folder / "model", seed, calibrate=True)
+            trims = result.trims
+
+    errors = {temp: cell_errors(params[temp], trims) for temp in temps}
+    figures.update(recal_figures(errors, own))
+
+    # The FSM bench works out the same error at the own temperature, so a
+    # difference means the trims were read against the wrong cells.
+    bench_pct = result.figures["trim_error_all_pct"]
+    if abs(bench_pct - figures["error_own_pct"]) > 1e-5:
+        raise RecalError(f"calibrated error {figures['error_own_pct']:.6f} % differs "
+                         f"from the model bench's {bench_pct:.6f} %")
+    figures["cal_clocks"] = result.figures["cal_clocks"]
+    figures["run_minutes"] = (time.monotonic() - start) / 60
+    return figures
 
 
-def worst(values):
-    """Largest magnitude, since ngspice's let has no max of two values."""
-    if len(values) == 1:
-        return f"abs({values[0]})"
-    half = len(values) // 2
-    left, right = worst(values[:half]), worst(values[half:])
-    return f"(({left})+({right})+abs(({left})-({right})))/2"
+# ------------------------------------------------------------------------------
+# Summary of the make recal runs
+# ------------------------------------------------------------------------------
+def figure_names(own):
+    return (["error_own_pct"]
+            + [f"error_{temp_tag(temp)}_pct" for temp in TEMPERATURES if temp != own]
+            + ["drift_pct_per_k", "recal_step_k"])
 
 
-def readout_figures(tag, windows):
-    """Error of each cell against the reference in percent, and the worst."""
-    lines = [f"meas tran {name} {windows[name]}" for name in POST_MEASURES]
-    errors = [f"error{unit}_pct_{tag}" for unit in range(UNITS)]
-    lines += [f"let {error} = 100*((cell{unit}_post-outp_base_post)"
-              f"/(ref{unit}_post-refp_bleed)-1)" for unit, error in enumerate(errors)]
-    lines += [f"let trim_error_pct_{tag} = {worst(errors)}",
-              f"let ref_ua_{tag} = 1e6*(ref0_post-refp_bleed)",
-              f"let bleed_ua_{tag} = 1e6*refp_bleed"]
-    lines.append("print " + " ".join(errors + [f"trim_error_pct_{tag}", f"ref_ua_{tag}",
-                                               f"bleed_ua_{tag}"]))
-    return lines
-
-
-def held_codes():
-    lines = ["let last = length(time) - 1",
-             f"let cal_done = v(CAL_DONE)[last] gt {LOGIC_THRESHOLD}"]
-    for unit in range(UNITS):
-        bits = " + ".join(f"{2 ** bit}*(v(TRIM{unit}_{bit})[last] gt {LOGIC_THRESHOLD})"
-                          for bit in range(BITS))
-        lines.append(f"let code{unit} = {bits}")
-    lines.append("print cal_done " + " ".join(f"code{unit}" for unit in range(UNITS)))
-    return lines
-
-
-def build_deck(calib_lines, deck_dir, out_dir, stimulus):
-    stop = nanoseconds(stimulus.get("t_stop"), "calib stimulus: t_stop")
-    windows = window_measures(calib_lines, stimulus, POST_MEASURES)
-    missing = [name for name in POST_MEASURES if name not in windows]
+def read_run(folder):
+    """Figures of one run from its command log, or the reason it failed."""
+    log = folder / "command.log"
+    if not log.is_file():
+        return None, f"no command log {log}"
+    try:
+        names = figure_names(header_temp((folder / "header.spice").read_text()))
+    except (OSError, RecalError) as error:
+        return None, f"header of the run: {error}"
+    text = log.read_text(errors="replace")
+    errors = ERROR_LINE.findall(text)
+    if errors:
+        return None, errors[0]
+    found = {}
+    for line in text.splitlines():
+        if match := FIGURE_LINE.match(line):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                return None, f"{match.group(1)} = {match.group(2)!r} is not a number"
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
     if missing:
-        raise RecalError("calib deck: no avg measure " + ", ".join(missing))
-    bleed = re.fullmatch(r"avg i\(\w+\) from=(\S+) to=(\S+)", windows["refp_bleed"])
-    if not bleed:
-        raise RecalError(f"calib deck: refp_bleed is not a current window ({windows['refp_bleed']})")
-    refpark_from = nanoseconds(bleed.group(1), "calib deck: refp_bleed start") - REFPARK_LEAD
-    refpark_to = nanoseconds(bleed.group(2), "calib deck: refp_bleed end") + REFPARK_TAIL
-
-    lines = list(calib_lines)
-
-    # The FSM image decodes its trim codes itself in the calib bench. Here its
-    # steering lines are left open, and transistor decoders read the hold
-    # lines instead.
-    number, _ = find_card(lines, r"xfsm\s", "xfsm card")
-    end = number + 1
-    while end < len(lines) and lines[end].startswith("+"):
-        end += 1
-    renamed = 0
-    for index in range(number, end):
-        lines[index], count = re.subn(r"\b((?:U\d|L\d)N?_\d)\b", r"FSM_\1", lines[index])
-        renamed += count
-    if renamed != UNITS * len(STEERING):
-        raise RecalError(f"calib deck: the xfsm card carries {renamed} steering lines, "
-                         f"not {UNITS * len(STEERING)}")
-    decoders = [f"xdecode{unit} VDDA VSS "
-                + " ".join(f"HTRIM{unit}_{bit}" for bit in reversed(range(BITS)))
-                + " " + " ".join(f"{line}_{unit}" for line in STEERING) + " trim_decoder"
-                for unit in range(UNITS)]
-    lines[end:end] = ["* Transistor decoders on the hold lines", *decoders]
-
-    # Reference park through the window pulse as well as the FSM
-    number, _ = find_card(lines, r"xdriver31\s", "xdriver31 card")
-    first, count = re.subn(r"\bPARK31\b", "HPARK31", lines[number])
-    if count != 1:
-        raise RecalError("calib deck: xdriver31 does not take PARK31 on its first line")
-    lines[number] = first
-
-    for number, line in enumerate(lines):
-        if line.lower().startswith(".include"):
-            lines[number] = rebase_include(line, deck_dir, out_dir)
-
-    control_from = find_card(lines, r"\.control\b", ".control")[0]
-    control_to = find_card(lines, r"\.endc\b", ".endc")[0]
-    run_line = [number for number in range(control_from, control_to)
-                if lines[number].strip().lower() == "run"]
-    if len(run_line) != 1:
-        raise RecalError("calib deck: expected one run command in .control")
-
-    # The calib measures would fail in the short readouts, and a failed measure
-    # is an error of the run, so they are dropped and the control section
-    # measures the same windows itself.
-    netlist = []
-    in_measure = False
-    for line in lines[1:control_from]:
-        if not line.startswith("+"):
-            in_measure = line.lower().startswith(".meas")
-        if not in_measure:
-            netlist.append(line)
-
-    title = "recal: calibration at the corner's temperature, held codes read at "
-    title += ", ".join(f"{temp} C" for temp in READ_TEMPS)
-
-    deck = [title] + netlist
-    deck += [
-        "* ==============================================================================",
-        "* Held codes",
-        "* ==============================================================================",
-        "* Each decoder reads its hold lines, which follow the FSM until hold is set",
-        "* and then carries the code found by the calibration. libvvp runs once a",
-        "* process, so after a reset the FSM only reports that it cannot be reused",
-        "* and leaves its outputs low, the levels it has in reset. The readouts",
-        "* therefore use the windows after CAL_DONE, when every PARK line is low too.",
-        ".param hold=0 " + " ".join(f"code{unit}=128" for unit in range(UNITS)),
-        *hold_sources(),
-        "",
-        "* The FSM parks the reference through the bleed window while it calibrates,",
-        "* and this pulse does the same once the FSM is gone.",
-        f".param t_refpark_from={refpark_from:g}n t_refpark_to={refpark_to:g}n",
-        "vrefpark REFPARK VSS pwl(0 0 {t_refpark_from} 0 {t_refpark_from+50p} {vdd}"
-        " {t_refpark_to} {vdd} {t_refpark_to+50p} 0)",
-        "bhpark HPARK31 VSS v=max(v(PARK31), v(REFPARK))",
-        "",
-    ]
-    deck += lines[control_from:run_line[0] + 1]
-    deck += ["", "* Codes found by the calibration"]
-    deck += held_codes()
-    deck += readout_figures("cal", windows)
-    deck += ["", "* Codes held from here on"]
-    deck += [f"alterparam code{unit} = $&code{unit}" for unit in range(UNITS)]
-    deck += ["alterparam hold = 1"]
-    for temp in READ_TEMPS:
-        deck += ["", f"* Held codes read at {temp} C",
-                 "reset", f"option temp={temp}",
-                 f"tran 20p {stop:g}n 0 {READ_STEP}n"]
-        deck += readout_figures(temp_tag(temp), windows)
-    deck += ["", "quit", ".endc", ".end"]
-    return "\n".join(deck) + "\n"
+        return None, f"printed no {', '.join(missing)}"
+    return found, None
 
 
-def build_config(name, deck_path):
-    return (f'include = "signoff/caldac.toml"\n'
-            f'name    = "{name}"\n\n'
-            f'[[bench]]\n'
-            f'name    = "recal"\n'
-            f'deck    = "{deck_path.as_posix()}"\n'
-            f'minutes = 150\n')
+def signoff_failures(log):
+    """Failed-run count that signoff sim reported, and the run folder it names
+    with its reason. It names only the first failed run."""
+    if not log.is_file():
+        return 0, {}
+    count, named = 0, {}
+    for line in log.read_text(errors="replace").splitlines():
+        if match := FAILED_RUNS.search(line):
+            count += int(match.group(1))
+            reason = match.group(2)
+            if path := FAILED_PATH.search(reason):
+                named[pathlib.Path(path.group(1)).name] = reason[:path.start()]
+    return count, named
+
+
+def summary(out, corners, samples=SAMPLES):
+    """Table of every run's figures, failed runs included; returns (text, failed)."""
+    columns = ["error_own_pct"] + [f"error_{temp_tag(temp)}_pct" for temp in TEMPERATURES]
+    columns += ["drift_pct_per_k", "recal_step_k"]
+    rows, failed, steps = [], [], []
+    for corner in corners:
+        reported, named = signoff_failures(out / f"{corner}.log")
+        results = {}
+        for sample in range(1, samples + 1):
+            run_name = f"{corner}_sample_{sample}"
+            results[sample] = read_run(out / corner / "spec" / BENCH / run_name)
+            if results[sample][0] is not None and run_name in named:
+                results[sample] = None, named[run_name]
+
+        # signoff names one failed run, so a count beyond those found fails the rest
+        found_failed = sum(1 for found, _ in results.values() if found is None)
+        if reported > found_failed:
+            for sample, (found, _) in results.items():
+                if found is not None:
+                    results[sample] = None, f"signoff sim reported {reported} failed runs"
+
+        for sample, (found, reason) in results.items():
+            if found is None:
+                failed.append(f"{corner} sample {sample}: {reason}")
+                rows.append([corner, str(sample), "failed"] + ["-"] * len(columns))
+                continue
+            rows.append([corner, str(sample), "ok"]
+                        + [f"{found[name]:.4g}" if name in found else "-" for name in columns])
+            steps.append((found["recal_step_k"], corner, sample))
+
+    header = ["corner", "sample", "status"] + columns
+    widths = [max(len(row[i]) for row in rows + [header]) for i in range(len(header))]
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+             for row in [header] + rows]
+    lines.append("")
+    if steps:
+        step, corner, sample = min(steps)
+        lines.append(f"smallest recal_step_k: {step:.1f} K ({corner} sample {sample})")
+    lines.append(f"runs failed: {len(failed)} of {len(rows)}")
+    lines += failed
+    return "\n".join(lines) + "\n", failed
+
+
+# ------------------------------------------------------------------------------
+# Entry points
+# ------------------------------------------------------------------------------
+def bench_main():
+    try:
+        figures = run(folder_from_environment())
+    except (RecalError, characterise.CharacteriseError, model.ModelError,
+            MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def summary_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m caldac.recal summary")
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/recal"))
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("corners", nargs="+")
+    args = parser.parse_args(argv)
+    text, failed = summary(args.out, args.corners, args.samples)
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "summary.txt").write_text(text)
+    print(text, end="")
+    return 1 if failed else 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m caldac.recal")
-    parser.add_argument("--calib", type=pathlib.Path, default=CALIB_DECK)
-    parser.add_argument("--out", type=pathlib.Path, default=OUT_DIR)
-    parser.add_argument("--name", default="recal", help="sign-off configuration name")
-    args = parser.parse_args(argv)
-
-    try:
-        if not args.calib.is_file():
-            raise RecalError(f"{args.calib}: no such file")
-        calib_lines = args.calib.read_text().splitlines()
-        if not calib_lines or not calib_lines[0].lower().startswith("calib"):
-            raise RecalError(f"{args.calib}: title line is not the calib bench's")
-        stimulus_line = [line for line in calib_lines if line.lower().startswith(".include")
-                         and line.rstrip().endswith("stimulus/calib.spice")]
-        if len(stimulus_line) != 1:
-            raise RecalError(f"{args.calib}: no include of the calib stimulus")
-        stimulus_path = args.calib.parent / stimulus_line[0].split(None, 1)[1].strip()
-        if not stimulus_path.is_file():
-            raise RecalError(f"{stimulus_path}: no such file (run make stimuli)")
-        deck = build_deck(calib_lines, args.calib.parent, args.out,
-                          stimulus_params(stimulus_path))
-    except RecalError as error:
-        print(f"error: {error}", file=sys.stderr)
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["summary"]:
+        return summary_main(argv[1:])
+    if argv:
+        print(f"error: unknown arguments {' '.join(argv)}", file=sys.stderr)
         return 2
-
-    args.out.mkdir(parents=True, exist_ok=True)
-    deck_path = args.out / "recal.sp"
-    deck_path.write_text(deck)
-    (args.out / "recal.toml").write_text(build_config(args.name, deck_path))
-    print(f"wrote {deck_path} and {args.out / 'recal.toml'}")
-    return 0
+    return bench_main()
 
 
 if __name__ == "__main__":

@@ -1,156 +1,286 @@
 # ==============================================================================
-# test_recal.py : tests of the recalibration deck generator
+# test_recal.py : tests of the held-trim temperature run
 # ==============================================================================
 
+import math
 import pathlib
-import re
 import shutil
 
 import pytest
 
-from caldac import recal
+from caldac import model, recal
+from caldac.recal import RecalError
 
-ROOT = pathlib.Path(__file__).parent.parent
-STIMULUS = """.param t_stop=8500n
-.param t_pre0_from=1300n t_pre0_to=1350n
-.param t_pre1_from=1450n t_pre1_to=1500n
-.param t_pre2_from=1600n t_pre2_to=1650n
-.param t_pre3_from=1750n t_pre3_to=1800n
-.param t_post0_from=8000n t_post0_to=8050n
-.param t_post1_from=8150n t_post1_to=8200n
-.param t_post2_from=8300n t_post2_to=8350n
-.param t_post3_from=8450n t_post3_to=8500n
-"""
+CASES = pathlib.Path(__file__).parent / "cases"
+UNIT = 32.258e-6
+TRIM_LSB = 16.13e-9
+MID_TRIMS = {cell: model.MID_CODE for cell in range(model.UNITS)}
 
 
-@pytest.fixture
-def project(tmp_path):
-    """The calib deck as committed, beside a stimulus with its readout windows."""
-    (tmp_path / "benches").mkdir()
-    shutil.copy(ROOT / "benches" / "calib.sp", tmp_path / "benches" / "calib.sp")
-    stimulus = tmp_path / "build" / "stimulus"
-    stimulus.mkdir(parents=True)
-    (stimulus / "calib.spice").write_text(STIMULUS)
-    return tmp_path
+def scaled(params, cell, factor):
+    """A copy of params with one cell's output current scaled."""
+    copy = dict(params)
+    copy["unit_out_amps"] = list(params["unit_out_amps"])
+    copy["unit_out_amps"][cell] *= factor
+    return copy
 
 
-def generate(project, capsys):
-    code = recal.main(["--calib", str(project / "benches" / "calib.sp"),
-                       "--out", str(project / "build" / "recal")])
-    return code, capsys.readouterr().err
-
-
-def edit_deck(project, old, new):
-    deck = project / "benches" / "calib.sp"
-    text = deck.read_text()
-    assert old in text
-    deck.write_text(text.replace(old, new, 1))
+def flat(value, cell=None, other=0.0):
+    """Errors of the 31 cells, value at one cell (or every cell) and other elsewhere."""
+    return [value if cell is None or k == cell else other for k in range(model.UNITS)]
 
 
 # ------------------------------------------------------------------------------
-# Generated deck
+# Header at another temperature
 # ------------------------------------------------------------------------------
-def test_deck_holds_codes_and_reads_each_temperature(project, capsys):
-    code, _ = generate(project, capsys)
-    assert code == 0
-    deck = (project / "build" / "recal" / "recal.sp").read_text()
-
-    assert deck.splitlines()[0].startswith("recal:")
-    assert len(re.findall(r"^bhold\d_\d HTRIM\d_\d VSS", deck, re.MULTILINE)) == 32
-    for unit in range(4):
-        decoder = re.search(rf"^xdecode{unit} .*$", deck, re.MULTILINE).group(0)
-        assert decoder.split()[3:11] == [f"HTRIM{unit}_{bit}" for bit in range(7, -1, -1)]
-        assert decoder.split()[11:13] == [f"U0_{unit}", f"U0N_{unit}"]
-        assert decoder.split()[-1] == "trim_decoder"
-    fsm = deck[deck.index("\nxfsm "):deck.index("\n* Transistor decoders")]
-    assert fsm.count("FSM_") == 96 and not re.search(r"[ +]U0_0\b", fsm)
-    assert re.search(r"^xdriver31 \S+ \S+ \S+ \S+ HPARK31 ", deck, re.MULTILINE)
-    assert re.search(r"^xfsm .* PARK31 ", deck, re.MULTILINE)
-
-    # calibration first, then one reset and readout a temperature
-    control = deck[deck.index(".control"):]
-    assert control.index("\nrun\n") < control.index("alterparam hold = 1")
-    assert control.count("\nreset\n") == 3
-    for temp in ("27", "-40", "85"):
-        assert f"option temp={temp}\n" in control
-    for tag in ("27c", "m40c", "85c"):
-        assert f"trim_error_pct_{tag}" in control
+def test_header_rewrite_changes_only_the_temp_line():
+    text = (CASES / "recal_header.spice").read_text()
+    cold = recal.header_at(text, -40)
+    before, after = text.splitlines(), cold.splitlines()
+    assert len(before) == len(after)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert changed == [(".temp 27", ".temp -40")]
+    assert recal.header_temp(text) == 27
+    assert recal.header_temp(cold) == -40
 
 
-def test_reference_parks_around_the_bleed_window(project, capsys):
-    generate(project, capsys)
-    deck = (project / "build" / "recal" / "recal.sp").read_text()
-    assert ".param t_refpark_from=3800n t_refpark_to=4100n" in deck
-    assert deck.count("meas tran refp_bleed avg i(vmr) from=4.00u to=4.05u") == 4
-    assert deck.count("tran 20p 8500n 0 5n") == 3
+def test_header_without_temp_line_fails():
+    text = (CASES / "recal_header_no_temp.spice").read_text()
+    with pytest.raises(RecalError, match="0 .temp lines, expected one"):
+        recal.header_at(text, 85)
+    with pytest.raises(RecalError, match="0 .temp lines"):
+        recal.header_temp(text)
 
 
-def test_measures_move_into_the_control_section(project, capsys):
-    generate(project, capsys)
-    deck = (project / "build" / "recal" / "recal.sp").read_text()
-    assert not re.search(r"^\.meas", deck, re.MULTILINE | re.IGNORECASE)
-    assert "meas tran cell2_post avg i(vmp) from=8300n to=8350n" in deck
-    assert "{" not in "".join(line for line in deck.splitlines() if line.startswith("meas"))
+def test_header_with_two_temp_lines_fails():
+    text = (CASES / "recal_header_two_temps.spice").read_text()
+    with pytest.raises(RecalError, match="2 .temp lines, expected one"):
+        recal.header_at(text, -40)
 
 
-def test_bit_levels_are_parenthesised(project, capsys):
-    generate(project, capsys)
-    deck = (project / "build" / "recal" / "recal.sp").read_text()
-    line = re.search(r"^bhold2_5 .*$", deck, re.MULTILINE).group(0)
-    assert "? ({floor(code2/32)-2*floor(code2/64)})*{vdd} : v(TRIM2_5)" in line
+def test_header_temp_that_is_no_number_fails():
+    with pytest.raises(RecalError, match="holds no number"):
+        recal.header_temp((CASES / "recal_header_bad_temp.spice").read_text())
 
 
-def test_includes_resolve_from_the_output_folder(project, capsys):
-    generate(project, capsys)
-    out = project / "build" / "recal"
-    includes = re.findall(r"^\.include (\S+)", (out / "recal.sp").read_text(), re.MULTILINE)
-    assert "../stimulus/calib.spice" in includes
-    assert (out / "../stimulus/calib.spice").is_file()
-    assert "../../benches/ibias_source.spice" in includes
-    assert 'deck    = "' in (out / "recal.toml").read_text()
+def test_corner_temperature_must_match_the_header(monkeypatch):
+    text = (CASES / "recal_header.spice").read_text()
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert recal.own_temperature(text) == 27
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    with pytest.raises(RecalError, match="header's .temp is 27, SIGNOFF_TEMP is 85"):
+        recal.own_temperature(text)
+    monkeypatch.setenv("SIGNOFF_TEMP", "")
+    with pytest.raises(RecalError, match="is not a number"):
+        recal.own_temperature(text)
+
+
+def test_temperature_tags():
+    assert [recal.temp_tag(temp) for temp in (-40, 27, 85, 12.5)] == ["m40", "27", "85", "12p5"]
 
 
 # ------------------------------------------------------------------------------
-# Missing or garbled input
+# Errors against the reference
 # ------------------------------------------------------------------------------
-def test_missing_deck(tmp_path, capsys):
-    code = recal.main(["--calib", str(tmp_path / "calib.sp"), "--out", str(tmp_path)])
-    assert code == 2
-    assert "no such file" in capsys.readouterr().err
-    assert not (tmp_path / "recal.sp").exists()
+def test_nominal_cells_at_mid_code_have_no_error():
+    assert recal.cell_errors(model.nominal_params(), MID_TRIMS) == [0.0] * model.UNITS
 
 
-def test_missing_stimulus(project, capsys):
-    (project / "build" / "stimulus" / "calib.spice").unlink()
-    code, error = generate(project, capsys)
-    assert code == 2 and "make stimuli" in error
+def test_error_follows_the_cell_current_and_its_trim():
+    params = scaled(model.nominal_params(), 3, 1.001)
+    trims = dict(MID_TRIMS)
+    trims[7] = model.MID_CODE + 1
+    errors = recal.cell_errors(params, trims)
+    assert errors[3] == pytest.approx(0.001, rel=1e-9)
+    assert errors[7] == pytest.approx(TRIM_LSB / UNIT, rel=1e-9)
+    assert errors[0] == 0.0
 
 
-def test_stimulus_without_windows(project, capsys):
-    (project / "build" / "stimulus" / "calib.spice").write_text(".param t_stop=8500n\n")
-    code, error = generate(project, capsys)
-    assert code == 2 and "t_post0_from" in error
+def test_error_is_taken_against_the_reference_of_its_own_temperature():
+    params = model.nominal_params()
+    params["ref_out_amps"] = UNIT * 1.002
+    errors = recal.cell_errors(params, MID_TRIMS)
+    assert errors == pytest.approx([1 / 1.002 - 1] * model.UNITS, rel=1e-9)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("calib:", "step:", "title line"),
-    ("U0N_2 U1_2", "U0N_2 X1_2", "carries 95 steering lines"),
-    (".meas tran ref3_post ", ".meas tran ref3_late ", "ref3_post"),
-    ("from={t_post1_from}", "from={t_post1_start}", "t_post1_start"),
-])
-def test_garbled_deck(project, capsys, old, new, message):
-    edit_deck(project, old, new)
-    code, error = generate(project, capsys)
-    assert code == 2 and message in error
+def test_trims_of_too_few_cells_fail():
+    trims = dict(MID_TRIMS)
+    del trims[30]
+    with pytest.raises(RecalError, match="trims of 30 cells, expected 31"):
+        recal.cell_errors(model.nominal_params(), trims)
 
 
-def test_worst_error_takes_the_largest_magnitude():
-    values = {"a": -0.3, "b": 0.1, "c": 0.25, "d": -0.05}
-    expression = recal.worst(list(values))
-    assert eval(expression, {"abs": abs}, values) == pytest.approx(0.3)
+# ------------------------------------------------------------------------------
+# Drift per kelvin and step to the limit
+# ------------------------------------------------------------------------------
+def test_drift_from_the_parameters_of_each_temperature():
+    nominal = model.nominal_params()
+    params = {27: nominal, -40: scaled(nominal, 5, 1.00134), 85: scaled(nominal, 9, 0.99942)}
+    errors = {temp: recal.cell_errors(values, MID_TRIMS) for temp, values in params.items()}
+    rates = {(temp, cell): rate for temp, cell, rate in recal.drift_rates(errors, 27)}
+    assert len(rates) == 2 * model.UNITS
+    assert rates[(-40, 5)] == pytest.approx(0.00134 / 67, rel=1e-6)
+    assert rates[(85, 9)] == pytest.approx(-0.00058 / 58, rel=1e-6)
+    assert rates[(85, 5)] == 0.0
+
+    figures = recal.recal_figures(errors, 27)
+    assert figures["error_own_pct"] == 0.0
+    assert figures["error_m40_pct"] == pytest.approx(0.134, rel=1e-6)
+    assert figures["error_85_pct"] == pytest.approx(0.058, rel=1e-6)
+    assert figures["drift_pct_per_k"] == pytest.approx(0.134 / 67, rel=1e-6)
+    assert figures["recal_step_k"] == pytest.approx(0.25 / (0.134 / 67), rel=1e-6)
 
 
-def test_missing_run_command(project, capsys):
-    edit_deck(project, "\nrun\n", "\n")
-    code, error = generate(project, capsys)
-    assert code == 2 and "run command" in error
+def test_drift_is_per_kelvin_of_the_step_from_the_own_temperature():
+    errors = {-40: flat(0.0), 27: flat(0.0006, cell=2), 85: flat(0.0012, cell=2)}
+    rates = {(temp, cell): rate for temp, cell, rate in recal.drift_rates(errors, -40)}
+    assert rates[(27, 2)] == pytest.approx(0.0006 / 67)
+    assert rates[(85, 2)] == pytest.approx(0.0012 / 125)
+    assert sorted(recal.recal_figures(errors, -40)) == [
+        "drift_pct_per_k", "error_27_pct", "error_85_pct", "error_own_pct", "recal_step_k"]
+
+
+def test_step_counts_the_residual_with_its_sign():
+    # 0.05 % residual, 0.002 %/K towards it or away from it
+    assert recal.step_to_limit(0.0005, 0.00002, 0.0025) == pytest.approx(100.0)
+    assert recal.step_to_limit(0.0005, -0.00002, 0.0025) == pytest.approx(150.0)
+    assert recal.step_to_limit(-0.0005, -0.00002, 0.0025) == pytest.approx(100.0)
+    assert recal.step_to_limit(0.0005, 0.0, 0.0025) == math.inf
+    assert recal.step_to_limit(0.0026, -0.00002, 0.0025) == 0.0
+
+
+def test_worst_cell_sets_the_step():
+    # cell 4 has the larger drift, cell 11 the larger residual in the drift's direction
+    own = flat(0.0, other=0.0)
+    own[11] = 0.0015
+    cold = list(own)
+    cold[4] = 0.0013
+    cold[11] = 0.0015 + 0.0006
+    errors = {27: own, -40: cold, 85: list(own)}
+    figures = recal.recal_figures(errors, 27)
+    assert figures["error_own_pct"] == pytest.approx(0.15)
+    assert figures["error_m40_pct"] == pytest.approx(0.21)
+    assert figures["drift_pct_per_k"] == pytest.approx(0.13 / 67)
+    assert figures["recal_step_k"] == pytest.approx((0.25 - 0.15) / (0.06 / 67))
+
+
+def test_no_drift_at_all_fails():
+    errors = {temp: flat(0.001) for temp in (-40, 27, 85)}
+    with pytest.raises(RecalError, match="no cell drifts"):
+        recal.recal_figures(errors, 27)
+
+
+def test_only_the_own_temperature_fails():
+    with pytest.raises(RecalError, match="no temperature besides"):
+        recal.drift_rates({27: flat(0.001)}, 27)
+
+
+# ------------------------------------------------------------------------------
+# Command bench without its environment
+# ------------------------------------------------------------------------------
+def test_bench_without_its_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert recal.main([]) == 2
+    assert capsys.readouterr().err.startswith("error: SIGNOFF_DIR is not set")
+
+
+def test_bench_without_its_header_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert recal.main([]) == 2
+    assert "error: SIGNOFF_HEADER does not name a file" in capsys.readouterr().err
+
+
+def test_bench_refuses_arguments(capsys):
+    assert recal.main(["--out", "build/recal"]) == 2
+    assert "unknown arguments" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Summary of the runs
+# ------------------------------------------------------------------------------
+def place_run(out, corner, sample, log, header="recal_header.spice"):
+    folder = out / corner / "spec" / "recal" / f"{corner}_sample_{sample}"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / log, folder / "command.log")
+    shutil.copy(CASES / header, folder / "header.spice")
+
+
+def summary_rows(text):
+    return {tuple(line.split()[:2]): line.split()[2:] for line in text.splitlines()
+            if line.startswith("tt_")}
+
+
+def test_summary_of_passing_runs(tmp_path):
+    for sample in (1, 2, 3):
+        place_run(tmp_path, "tt_1v80_27c", sample, "recal_run_ok.log")
+    text, failed = recal.summary(tmp_path, ["tt_1v80_27c"])
+    assert failed == []
+    rows = summary_rows(text)
+    assert rows[("tt_1v80_27c", "2")] == ["ok", "0.0712", "0.2034", "-", "0.1588", "0.00231", "61.4"]
+    assert "smallest recal_step_k: 61.4 K (tt_1v80_27c sample 1)" in text
+    assert "runs failed: 0 of 3" in text
+
+
+def test_summary_lists_every_failed_run(tmp_path):
+    place_run(tmp_path, "tt_1v80_27c", 1, "recal_run_error.log")
+    place_run(tmp_path, "tt_1v80_27c", 2, "recal_run_cut.log")
+    place_run(tmp_path, "ss_1v62_m40c", 1, "recal_run_ok.log", header="recal_header_m40.spice")
+    text, failed = recal.summary(tmp_path, ["tt_1v80_27c", "ss_1v62_m40c"], samples=2)
+    assert failed == [
+        "tt_1v80_27c sample 1: error: /tmp/blocks_m40/array.sp: ngspice exit 1, "
+        "see /tmp/blocks_m40/array.log",
+        "tt_1v80_27c sample 2: printed no error_85_pct, drift_pct_per_k, recal_step_k",
+        # a run at -40 C must print error_27_pct
+        "ss_1v62_m40c sample 1: printed no error_27_pct",
+        "ss_1v62_m40c sample 2: no command log "
+        f"{tmp_path}/ss_1v62_m40c/spec/recal/ss_1v62_m40c_sample_2/command.log"]
+    assert "runs failed: 4 of 4" in text
+    assert "smallest" not in text
+
+
+def test_summary_fails_a_run_that_prints_nan(tmp_path):
+    place_run(tmp_path, "tt_1v80_27c", 1, "recal_run_garbled.log")
+    _, failed = recal.summary(tmp_path, ["tt_1v80_27c"], samples=1)
+    assert failed == ["tt_1v80_27c sample 1: printed no error_85_pct"]
+
+
+def test_summary_takes_the_failures_that_signoff_reports(tmp_path):
+    for sample in (1, 2, 3):
+        place_run(tmp_path, "tt_1v80_27c", sample, "recal_run_ok.log")
+    shutil.copy(CASES / "recal_sim_failed.log", tmp_path / "tt_1v80_27c.log")
+    _, failed = recal.summary(tmp_path, ["tt_1v80_27c"])
+    # signoff names sample 2 and counts two, so the other runs can't be told apart
+    assert failed == [
+        "tt_1v80_27c sample 1: signoff sim reported 2 failed runs",
+        "tt_1v80_27c sample 2: the command of bench recal exited with 2: error: planted",
+        "tt_1v80_27c sample 3: signoff sim reported 2 failed runs"]
+
+
+def test_summary_takes_a_failure_that_names_no_run(tmp_path):
+    for sample in (1, 2, 3):
+        place_run(tmp_path, "tt_1v80_27c", sample, "recal_run_ok.log")
+    shutil.copy(CASES / "recal_sim_unnamed.log", tmp_path / "tt_1v80_27c.log")
+    _, failed = recal.summary(tmp_path, ["tt_1v80_27c"])
+    assert len(failed) == 3
+
+
+def test_summary_fails_a_run_without_its_header(tmp_path):
+    place_run(tmp_path, "tt_1v80_27c", 1, "recal_run_ok.log", header="recal_header_no_temp.spice")
+    _, failed = recal.summary(tmp_path, ["tt_1v80_27c"], samples=1)
+    assert failed == ["tt_1v80_27c sample 1: header of the run: the header holds 0 .temp lines, "
+                      "expected one"]
+
+
+def test_summary_command_writes_its_file_and_exits_on_failure(tmp_path, capsys):
+    place_run(tmp_path, "tt_1v80_27c", 1, "recal_run_ok.log")
+    place_run(tmp_path, "tt_1v80_27c", 2, "recal_run_error.log")
+    code = recal.main(["summary", "--out", str(tmp_path), "--samples", "2", "tt_1v80_27c"])
+    assert code == 1
+    text = (tmp_path / "summary.txt").read_text()
+    assert text == capsys.readouterr().out
+    assert "runs failed: 1 of 2" in text
+
+    (tmp_path / "tt_1v80_27c" / "spec" / "recal" / "tt_1v80_27c_sample_2" / "command.log").write_text(
+        (CASES / "recal_run_ok.log").read_text())
+    assert recal.main(["summary", "--out", str(tmp_path), "--samples", "2", "tt_1v80_27c"]) == 0
