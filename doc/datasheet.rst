@@ -109,7 +109,9 @@ and 0.103 % at 85 C with their codes held (make recal, recalibration note).
 Taken as linear, a cell with the largest residual seen at tt (0.21 %)
 reaches the 0.25 % limit after 14 K, so the DAC must be calibrated again
 after a temperature change of more than 14 K. This is an estimate from two
-samples at one corner.
+samples at one corner. make recal is now rebuilt on the model's block
+simulations at -40 C, 27 C and 85 C, three samples at every corner, and the
+rule will be restated from its runs, which are not all done yet.
 
 The trim DAC of each cell takes its range from two source fingers on VBP, so
 the trim step tracks the unit current over process, supply and temperature.

@@ -530,9 +530,17 @@ status.
      - The datasheet's recalibration rule (14 K) was a linear estimate from
        two samples, and signoff reported every recal run as failed, because
        the FSM's d_cosim cannot run again after a reset.
-     - E10_FIX
-     - E10_TEST
-     - E10_STATUS
+     - make recal is rebuilt on the model's block simulations. The command
+       bench recal (caldac/recal.py, no row) characterises the blocks at
+       the corner's own temperature and at the other two of -40, 27 and
+       85 C under one mismatch sample, calibrates the model at its own
+       temperature, holds the trims and reads every cell against the
+       reference at the other temperatures.
+     - make recal, three samples at every corner, outside CI, results
+       recorded in the recalibration note.
+     - Open. The target is built and its unit tests pass (pytest); the
+       nine runs had not all ended at this revision (recalibration note).
+       Listed in signoff/pending as recalibration.
    * - E11
      - low
      - The readouts before trim (1.3 to 1.8 us) fell in the start-up. The

@@ -51,7 +51,7 @@ minutes on eight cores.
 | Calibration clocks, all 31 cells | 624.05 | 4096 | all three, three samples each | model, `signoff sim` at revision 626454d |
 | In-band SFDR after calibration, 6.1 MHz at -1 dBFS | 86.05 to 86.24 dBc (58 to 75 dBc with trims at mid code) | 60 dBc (66 dBc stretch) | all three, three samples each | model, `signoff sim` at revision 626454d |
 | Largest calibrated error of the 31 cells, decision noise in | 0.058 to 0.108 % | none (0.25 % for the four units on transistors) | all three, three samples each | model, `signoff sim` at revision 626454d |
-| Recalibration step | RECAL_README | none | RECAL_CORNERS | RECAL_SOURCE |
+| Recalibration step | 14 K, linear estimate from two transistor samples; make recal is now rebuilt on the model and its runs are open | none | tt_1v80_27c | make recal on the working tree before revision 9449b5c (recalibration note) |
 | IBIAS pin voltage | 0.70 V (ff), 0.74 V (tt), 0.79 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 | Full-scale supply sensitivity | 1.15 %/V (ss, tt), 1.32 %/V (ff), 0.49 to 0.63 %/V with the IBIAS source held | none | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 
