@@ -379,10 +379,10 @@ revision 97b1d50 unless the run column says otherwise.
      - all three, five samples each
      - calib, extracted array
    * - Settled output, model against transistors, 100 samples
-     - 0.0079 LSB (tt)
+     - 0.0079 LSB (tt), 0.0104 LSB (ss), 0.0206 LSB (ff)
      - 0.2 LSB
-     - all three in CI
-     - whole, signoff sim at revision 626454d
+     - all three
+     - whole, CI run of revision d7285d6
    * - Calibration clocks, all 31 cells
      - 624.05
      - 4096

@@ -520,11 +520,11 @@ status.
        holds the FSM in reset. It prints agree_lsb, the largest difference
        of the settled differential output over the 100 judged samples.
      - whole at every corner (model_agreement row); CI within 90 minutes.
-     - Met at tt_1v80_27c: agree_lsb 0.0079 LSB, with error_lsb 0.0084
-       LSB and 6.37 mW, as before (whole, signoff sim at revision 626454d,
-       38 minutes for the transistor run on a machine loaded with 13
-       simulations and 8 for the block simulations and the model). The
-       other corners are judged in CI.
+     - Met at every corner: agree_lsb 0.0079 LSB (tt), 0.0104 LSB (ss) and
+       0.0206 LSB (ff), with error_lsb 0.0084, 0.0529 and 0.0455 LSB (CI run
+       of a clean clone of revision d7285d6). Open on time: that CI run took
+       128 minutes against the 90-minute aim, with two make recal runs on
+       the same machine; listed in signoff/pending as ci_time.
    * - E10
      - medium
      - The datasheet's recalibration rule (14 K) was a linear estimate from

@@ -47,7 +47,7 @@ minutes on eight cores.
 | Calibrated unit error against the reference | 0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss), 0.02 to 0.15 % (ff) | 0.25 % | all three, five mismatch samples each | calib, extracted array |
 | Unit error before trim, reported | 0.35 to 1.68 % | none | all three, five samples each | calib, extracted array |
 | Trim DAC worst DNL | 0.08 to 0.32 LSB over 60 samples (tt) | 0.5 LSB budget | tt_1v80_27c | trim_dac, `signoff sim --samples 60`, revision 0247d2e, schematic |
-| Model against transistors, settled output over 100 samples | 0.0079 LSB (tt) | 0.2 LSB | all three in CI | whole, `signoff sim` at revision 626454d |
+| Model against transistors, settled output over 100 samples | 0.0079 LSB (tt), 0.0104 LSB (ss), 0.0206 LSB (ff) | 0.2 LSB | all three | whole, CI run of revision d7285d6 |
 | Calibration clocks, all 31 cells | 624.05 | 4096 | all three, three samples each | model, `signoff sim` at revision 626454d |
 | In-band SFDR after calibration, 6.1 MHz at -1 dBFS | 86.05 to 86.24 dBc (58 to 75 dBc with trims at mid code) | 60 dBc (66 dBc stretch) | all three, three samples each | model, `signoff sim` at revision 626454d |
 | Largest calibrated error of the 31 cells, decision noise in | 0.058 to 0.108 % | none (0.25 % for the four units on transistors) | all three, three samples each | model, `signoff sim` at revision 626454d |
