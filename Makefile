@@ -29,22 +29,20 @@ whole: all
 	signoff sim signoff/caldac.toml whole --corner tt_1v80_27c
 
 # Trims calibrated at each corner's own temperature and held at -40, 27 and
-# 85 C, three mismatch samples a corner. A run takes about 35 minutes, so the
-# target is kept out of all and test. The first two corners run side by side
-# with one simulation each and the third follows with two, which fits the
-# nine runs into five rounds of two. A corner whose runs fail does not stop
-# the others, and the summary lists every failed run.
+# 85 C, three mismatch samples a corner. A run holds three block
+# characterisations of about 4 minutes, so the target is kept out of all and
+# test. The three corners run side by side with three simulations each (nine
+# runs of 0.7 GB on the machine's cores). A corner whose runs fail does not
+# stop the others, and the summary lists every failed run.
 RECAL_CORNERS = tt_1v80_27c ss_1v62_m40c ff_1v98_85c
 RECAL_SIM     = signoff sim signoff/caldac.toml recal --samples 3
 
 recal: extracted
 	mkdir -p build/recal
-	for corner in $(wordlist 1,2,$(RECAL_CORNERS)); do \
-	    $(RECAL_SIM) --corner $$corner -j 1 --out build/recal/$$corner \
+	for corner in $(RECAL_CORNERS); do \
+	    $(RECAL_SIM) --corner $$corner -j 3 --out build/recal/$$corner \
 	        > build/recal/$$corner.log 2>&1 & \
 	done; wait
-	$(RECAL_SIM) --corner $(word 3,$(RECAL_CORNERS)) -j 2 --out build/recal/$(word 3,$(RECAL_CORNERS)) \
-	    > build/recal/$(word 3,$(RECAL_CORNERS)).log 2>&1 || true
 	cat $(RECAL_CORNERS:%=build/recal/%.log)
 	$(PYTHON) -m caldac.recal summary --out build/recal --samples 3 $(RECAL_CORNERS)
 

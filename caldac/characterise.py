@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 import numpy as np
 
@@ -61,9 +62,13 @@ def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
+    start = time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
+    # run time of each deck, for the transient-cost note
+    with open(folder / "deck_seconds.txt", "a") as handle:
+        handle.write(f"{name} {time.monotonic() - start:.1f}\n")
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise CharacteriseError(f"{deck}: ngspice exit {result.returncode}, "
@@ -75,6 +80,73 @@ def run_deck(folder, name, text):
     if bad:
         raise CharacteriseError(f"{deck}: {bad[0].strip()} (see {log})")
     return output
+
+
+# ------------------------------------------------------------------------------
+# Starting point of the DC sweeps
+# ------------------------------------------------------------------------------
+# Under the sign-off's start-up file (ngbehavior=hsa) ngspice solves every
+# point of a DC sweep as a new operating point, and with no starting point it
+# takes about 340 Newton iterations and gmin stepping a point of the array
+# deck. Nodesets at the deck's own operating point cut that to about a dozen;
+# they only start Newton's iteration, so the solution is the same (the note
+# on the model's block runs, section 4). Nodes driven by a source take none:
+# KLU has no diagonal element for them. The array's own nodes converge
+# without help, and each nodeset costs time at every iteration.
+NODE_RE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def driven_nodes(text):
+    """Nodes set by a top-level voltage or behavioural source, or named in the
+    deck's own nodesets."""
+    driven = set()
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "vb" and len(words) > 2:
+            driven.update(word for word in words[1:3] if word != "0")
+        elif words[0] == ".nodeset":
+            driven.update(re.findall(r"v\(([^)]+)\)", line))
+    return driven
+
+
+def nodeset_card(text, driven, skip=("xarray.",), source="node list"):
+    """A .nodeset card from ngspice's 'print all' of an operating point."""
+    pairs = []
+    for node, value in NODE_RE.findall(text):
+        node = node.lower()
+        if "#" in node or node in driven or node.startswith(skip):
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise CharacteriseError(f"{source}: {node} = {value!r} is not a number") from None
+        if not math.isfinite(volts):
+            raise CharacteriseError(f"{source}: {node} is not finite")
+        pairs.append(f"v({node})={volts:.9g}")
+    if len(pairs) < 10:
+        raise CharacteriseError(f"{source}: only {len(pairs)} node voltages read")
+    return ".nodeset " + "\n+ ".join(pairs)
+
+
+def starting_point(folder, name, text):
+    """Run the deck's circuit to its operating point and return a .nodeset
+    card of its node voltages."""
+    circuit = text[:text.index("\n.control")]
+    run_deck(folder, f"{name}_op", circuit + "\n.control\nset num_threads=1\nop\n"
+             f"print all > {name}_nodes.txt\nquit\n.endc\n.end\n")
+    path = pathlib.Path(folder) / f"{name}_nodes.txt"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such file")
+    return nodeset_card(path.read_text(errors="replace"), driven_nodes(circuit),
+                        source=str(path))
+
+
+def with_start(text, card):
+    """The deck with the nodeset card ahead of its control section."""
+    at = text.index("\n.control")
+    return text[:at] + "\n* Starting point: the deck's own operating point\n" + card + text[at:]
 
 
 def figures(text, names, source):
@@ -122,12 +194,15 @@ def array_card(tail):
 # Array, comparator and output impedance
 # ------------------------------------------------------------------------------
 def threshold_sweep(name):
-    # Under the sign-off header every DC point is solved from scratch (about
-    # 2.5 s), so the threshold is found in two short sweeps: a coarse one
-    # centred where the probe balances the two parked currents, and a fine
-    # one around its crossing, which is read by linear interpolation. The
-    # coarse crossing missed the true one by more than 20 nA in two samples,
-    # so the fine sweep spans five of its steps either side.
+    # Under the sign-off header a DC point with a unit parked costs about
+    # 2.5 s, so the threshold is found in three short sweeps: five coarse
+    # points centred where the probe balances the two parked currents, then
+    # two points either side of its crossing, then two points either side of
+    # the line through those. The preamp output is linear in the probe
+    # current to 0.1 % over +-100 nA of the crossing (tt_1v80_27c, sample 1),
+    # so the last pair holds the crossing; the reading fails where it does
+    # not. The coarse crossing alone missed the true one by more than 20 nA
+    # in two samples.
     coarse = PROBE_SPAN / 4
     return [
         f"let low = $balance - {2 * coarse:g}",
@@ -135,8 +210,17 @@ def threshold_sweep(name):
         f"dc iprobe $&low $&high {coarse:g}",
         "let v_out = v(PA) - v(PB)",
         "meas dc coarse when v_out=0",
-        f"let low = coarse - {5 * PROBE_STEP:g}",
-        f"let high = coarse + {5 * PROBE_STEP:g}",
+        # two-point sweeps stop half a step past their second point, so
+        # that rounding can neither drop it nor add a third
+        f"let low = coarse - {PROBE_STEP:g}",
+        f"let high = low + {3 * PROBE_STEP:g}",
+        # vectors stay in the plot they were made in, variables do not
+        "set pair_low = \"$&low\"",
+        f"dc iprobe $&low $&high {2 * PROBE_STEP:g}",
+        "let v_out = v(PA) - v(PB)",
+        f"let secant = $pair_low - v_out[0] * {2 * PROBE_STEP:g} / (v_out[1] - v_out[0])",
+        f"let low = secant - {PROBE_STEP / 2:g}",
+        f"let high = low + {1.5 * PROBE_STEP:g}",
         f"dc iprobe $&low $&high {PROBE_STEP:g}",
         "let i_a = i(vcala)",
         "let i_b = i(vcalb)",
@@ -350,18 +434,27 @@ def trim_deck(header, netlist, units, trim_node_v, vbp):
         lines += [f"xtrim{k} VDDA VSS VBP {steering} OUT{k} trim_dac",
                   f"vtr{k} TRV OUT{k} 0"]
     sinks = " ".join(f"sink{k}" for k in units)
+    gates = " ".join(f"vg{k}" for k in units)
     lines += [
         "",
         FAST_DC,
+        # Three fixed gmin steps: twenty times fewer iterations than the
+        # dynamic stepping, and within 3 pA of a solution to reltol = 1e-6,
+        # where the dynamic stepping was 66 pA off at one code (ff_1v98_85c,
+        # sample 1); a DAC that finds its mirror in another state fails the
+        # check on its mirror gate. The array deck keeps the dynamic
+        # stepping: with a unit parked, the fixed steps failed and ngspice
+        # fell back to source stepping and then a transient start that did
+        # not end.
+        ".option gminsteps=3",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc vidx 0 {len(TRIM_CODES) - 1} 1",
         *[f"let sink{k} = i(vtr{k})" for k in units],
-        f"let vg_first = v(xtrim{units[0]}.VG)",
-        f"let vg_last = v(xtrim{units[-1]}.VG)",
-        f"wrdata trim_{units[0]}.txt {sinks} vg_first vg_last",
+        *[f"let vg{k} = v(xtrim{k}.VG)" for k in units],
+        f"wrdata trim_{units[0]}.txt {sinks} {gates}",
         "quit",
         ".endc",
         ".end"]
@@ -481,6 +574,19 @@ def steady(values, expected, what, tolerance=20e-6):
                                 f"point")
 
 
+def alike(values, what, tolerance=0.1):
+    """Currents of cells that differ only by mismatch, each within 10 % of
+    their median: a point in another state (a driver copy flipped, say)
+    carries a whole cell or all of them more."""
+    values = np.asarray(values, dtype=float)
+    median = float(np.median(values))
+    worst = int(np.argmax(np.abs(values / median - 1)))
+    if not median > 0 or abs(values[worst] / median - 1) > tolerance:
+        raise CharacteriseError(f"{what}: point {worst} reads {values[worst] * 1e6:.3f} uA "
+                                f"against a median of {median * 1e6:.3f} uA, so it "
+                                f"found another operating point")
+
+
 def crossing(x, y, what):
     """x where y crosses zero, by linear interpolation; exactly one crossing."""
     # a point exactly at zero counts with the positive side, so that it
@@ -531,10 +637,10 @@ def noise_figures(path, gain):
 
 def trim_elements(path, units):
     """Each unit's 12 element currents from its sinks at TRIM_CODES."""
-    data = read_columns(path, [f"sink{k}" for k in units] + ["vg_first", "vg_last"],
+    data = read_columns(path, [f"sink{k}" for k in units] + [f"vg{k}" for k in units],
                         len(TRIM_CODES))
-    for name in ("vg_first", "vg_last"):
-        steady(data[name], data[name][4], f"{path}: {name}")
+    for k in units:
+        steady(data[f"vg{k}"], data[f"vg{k}"][4], f"{path}: vg{k}")
     elements = {}
     for k in units:
         sink = data[f"sink{k}"]
@@ -589,7 +695,7 @@ def switching_delays(path):
 # ------------------------------------------------------------------------------
 # All blocks
 # ------------------------------------------------------------------------------
-def characterise(folder, header=None, netlist=None, log=print):
+def characterise(folder, header=None, netlist=None):
     """Run every block simulation in folder and return (params, figures)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -601,7 +707,9 @@ def characterise(folder, header=None, netlist=None, log=print):
 
     # array, comparator and output impedance
     run_deck(folder, "comparator", comparator_deck(header, netlist))
-    text = run_deck(folder, "array", array_deck(header, netlist))
+    deck = array_deck(header, netlist)
+    text = run_deck(folder, "array",
+                    with_start(deck, starting_point(folder, "array", deck)))
     point = figures(text, ["sink_unit0", "sink_reference", "trim_node_v",
                            "vbp_v"], folder / "array.log")
     out = read_columns(folder / "array_out.txt", ["i_p", "i_n", "i_ref", "vbp"], UNITS + 1)
@@ -615,6 +723,8 @@ def characterise(folder, header=None, netlist=None, log=print):
     # mid-code sink is taken off again below.
     base_sink = [point["sink_unit0"]] + [MID_SINK_AMPS] * (UNITS - 1)
     unit_out = out["i_p"][1:] - out["i_p"][0]
+    alike(unit_out, folder / "array_out.txt")
+    alike(park["i_a"][1:], folder / "array_park.txt")
     ratio = park["i_a"][1:] / unit_out[:PARKED_UNITS]
     unit_park = np.concatenate([park["i_a"][1:],
                                 unit_out[PARKED_UNITS:] * ratio.mean()])
@@ -657,6 +767,8 @@ def characterise(folder, header=None, netlist=None, log=print):
     # trim DACs of every unit in one deck, since each DC point costs about the
     # same whatever the deck holds
     units = list(range(UNITS))
+    # This deck takes no starting point: its sweep moves most of its nodes,
+    # and 960 nodesets cost more at each iteration than they save
     run_deck(folder, "trim", trim_deck(header, netlist, units,
                                        point["trim_node_v"], point["vbp_v"]))
     elements = trim_elements(folder / "trim_0.txt", units)

@@ -196,9 +196,9 @@ def trim_file(path, weights, codes=characterise.TRIM_CODES, leakage=3e-9, vg=Non
                                                if model.sinks(element, code))
                                  for code in codes]))
     gate = np.full(len(codes), 0.7) if vg is None else np.asarray(vg)
-    columns += [gate, np.full(len(codes), 0.7)]
+    columns += [np.full(len(codes), 0.7) for unit in units[:-1]] + [gate]
     return write_table(path, ["v-sweep"] + [f"sink{unit}" for unit in units]
-                       + ["vg_first", "vg_last"], columns)
+                       + [f"vg{unit}" for unit in units], columns)
 
 
 def test_mirror_gate_that_moves_fails(tmp_path):
@@ -206,7 +206,7 @@ def test_mirror_gate_that_moves_fails(tmp_path):
     gate = np.full(len(characterise.TRIM_CODES), 0.7)
     gate[-1] += 1e-3
     path = trim_file(tmp_path / "trim_0.txt", element_weights(units), vg=gate)
-    with pytest.raises(CharacteriseError, match="vg_first moved by 1.000 mV"):
+    with pytest.raises(CharacteriseError, match="vg1 moved by 1.000 mV"):
         characterise.trim_elements(path, units)
 
 
@@ -294,3 +294,78 @@ def test_output_that_does_not_move_fails(tmp_path):
     path = switching_file(tmp_path / "switching.txt", 0.5e-9, 0.5e-9, step=0.0)
     with pytest.raises(CharacteriseError, match="i_outp moved 0.00 uA at 15.00 ns"):
         characterise.switching_delays(path)
+
+
+# ------------------------------------------------------------------------------
+# Starting point of the DC sweeps
+# ------------------------------------------------------------------------------
+DECK = """title
+vvdda VDDA 0 {vdd}
+bsel GP3 0 v = v(SEL) > 0.5 ? 1.8 : 0
+iprobe VSS CALA dc 0
+.nodeset v(xdon.M)={vdd} v(xdon.MB)=0
+xbias VDDA VSS IBIAS VBP VBC VBA bias
+.option klu
+.control
+op
+.endc
+"""
+
+
+def node_list(extra=""):
+    lines = [f"n{k} = {0.1 * k:e}" for k in range(12)]
+    lines += ["vdda = 1.800000e+00", "gp3 = 9.834569e-01", "xdon.m = 1.8",
+              "xbias.net1 = 7.0e-01", "xarray.xcell2_com = 1.2",
+              "vvdda#branch = -1.0e-03",
+              "m.xarray.x0.msky130_fd_pr__pfet_01v8_lvt#body = 6.8e-01", extra]
+    return "\n".join(lines) + "\n"
+
+
+def test_driven_nodes_are_source_and_nodeset_nodes():
+    driven = characterise.driven_nodes(DECK)
+    assert {"vdda", "gp3", "xdon.m", "xdon.mb"} <= driven
+    assert "cala" not in driven and "vss" not in driven
+
+
+def test_nodeset_card_keeps_free_nodes_only():
+    card = characterise.nodeset_card(node_list(), characterise.driven_nodes(DECK))
+    assert card.startswith(".nodeset v(n0)=0")
+    assert "v(xbias.net1)=0.7" in card and "v(n11)=1.1" in card
+    for gone in ("vdda", "gp3", "xdon.m", "xarray.", "#"):
+        assert gone not in card.replace(".nodeset", "")
+    assert card.count("\n+ ") == 12
+
+
+def test_nodeset_card_refuses_a_garbled_value():
+    with pytest.raises(characterise.CharacteriseError, match="not a number"):
+        characterise.nodeset_card(node_list("n99 = 1.2.3"), set())
+
+
+def test_nodeset_card_refuses_a_short_list():
+    with pytest.raises(characterise.CharacteriseError, match="only 2 node voltages"):
+        characterise.nodeset_card("a = 1\nb = 2\n", set())
+
+
+def test_with_start_puts_the_card_ahead_of_the_control_section():
+    text = characterise.with_start(DECK, ".nodeset v(n1)=0.1")
+    assert text.index(".nodeset v(n1)=0.1") < text.index(".control")
+    assert text.index(".option klu") < text.index(".nodeset v(n1)=0.1")
+
+
+def test_threshold_sweep_pairs_stop_half_a_step_past_their_second_point():
+    lines = characterise.threshold_sweep("offset.txt")
+    step = characterise.PROBE_STEP
+    assert f"let high = low + {3 * step:g}" in lines
+    assert f"let high = low + {1.5 * step:g}" in lines
+    assert lines[-1] == "wrdata offset.txt i_a i_b v_out"
+
+
+def test_alike_takes_mismatch():
+    characterise.alike(32e-6 * np.array([1.0, 1.02, 0.98, 1.015]), "cells")
+
+
+def test_alike_refuses_a_point_in_another_state():
+    currents = np.full(31, 32e-6)
+    currents[4] = 1.27e-3
+    with pytest.raises(CharacteriseError, match="point 4 reads 1270.000 uA"):
+        characterise.alike(currents, "array_out.txt")
