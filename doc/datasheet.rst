@@ -103,15 +103,16 @@ decision. With the comparator attached, the buses carry 444 and 443 fF (tt),
 389 and 413 fF (ss), and 484 and 460 fF (ff) on the extracted array (bus_cap,
 signoff sim, revision e77eed6).
 
-A calibration holds at its own temperature. In two samples calibrated at
-tt_1v80_27c the cells moved against the reference by up to 0.185 % at -40 C
-and 0.103 % at 85 C with their codes held (make recal, recalibration note).
-Taken as linear, a cell with the largest residual seen at tt (0.21 %)
-reaches the 0.25 % limit after 14 K, so the DAC must be calibrated again
-after a temperature change of more than 14 K. This is an estimate from two
-samples at one corner. make recal is now rebuilt on the model's block
-simulations at -40 C, 27 C and 85 C, three samples at every corner, and the
-rule will be restated from its runs, which are not all done yet.
+A calibration holds at its own temperature. With the trims held, the
+calibrated cells drift against the reference by up to 3.4e-3 % a kelvin:
+the model's calibration of all 31 cells, held and read on block simulations
+at -40 C, 27 C and 85 C, at every corner over three samples (make recal at
+revision 5c12418, recalibration note). A cell at the largest calibrated
+error of the transistor calib bench (0.17 %, tt_1v80_27c) reaches the
+0.25 % limit after 23 K, so the DAC must be calibrated again after a
+temperature change of more than 20 K. The drift is taken as linear between
+those three temperatures, and no transistor run has read it at every
+corner.
 
 The trim DAC of each cell takes its range from two source fingers on VBP, so
 the trim step tracks the unit current over process, supply and temperature.
@@ -234,7 +235,7 @@ Array, AC at 6.1 and 20 MHz     The same, 0 and 31 units on IOUTP   Conductance 
                                                                     at IOUTP against the code
 Comparator, AC and .noise       The same, unit 0 and the reference  Sense-node and preamplifier poles, noise
                                 parked                              of one firing and its correlation 15 ns on
-Trim decks, DC sweep            Eight trim DACs a deck into the     The current of each of the 12 elements of
+Trim deck, DC sweep             All 31 unit trim DACs into the      The current of each of the 12 elements of
                                 trim node's voltage, 13 codes       every unit's DAC, with its sign
 Switching transient             Eight cells on leaf CK0 with their  Effective delay of a cell's current
                                 drivers and the clock tree          turning on and off, from the load charge
@@ -273,7 +274,8 @@ The ideal stream alone reads 86.1 dBc at 16,000 samples, set by the shaped
 noise near 19.8 MHz.
 
 The model bench's figures over three mismatch samples at each corner are
-given below (model, signoff sim at revision 626454d, extracted array). The
+given below (model, CI run of a clean clone of revision 5c12418, extracted
+array). The
 transistor calib bench's calibrated error of its four units over five
 samples stands beside the model's error of all 31 cells, which carries the
 decision noise. The spectrum after calibration is set at every corner by the
@@ -286,7 +288,7 @@ Figure                           tt_1v80_27c         ss_1v62_m40c        ff_1v98
 Calibration clocks, 31 cells     624.05              624.05              624.05
 SFDR after calibration (dBc)     86.07 to 86.20      86.05 to 86.19      86.06 to 86.24
 SFDR with trims at mid code      58.7 to 74.2        57.7 to 73.3        59.4 to 74.9
-Largest calibrated error, 31     0.062 to 0.071 %    0.058 to 0.108 %    0.063 to 0.091 %
+Largest calibrated error, 31     0.062 to 0.071 %    0.059 to 0.108 %    0.063 to 0.091 %
 cells, noise in (model)
 Calibrated error, four units     0.04 to 0.17 %      0.02 to 0.11 %      0.02 to 0.15 %
 (calib, transistors)
@@ -382,27 +384,27 @@ revision 97b1d50 unless the run column says otherwise.
      - 0.0079 LSB (tt), 0.0104 LSB (ss), 0.0206 LSB (ff)
      - 0.2 LSB
      - all three
-     - whole, CI run of revision d7285d6
+     - whole, CI run of revision 5c12418
    * - Calibration clocks, all 31 cells
      - 624.05
      - 4096
      - all three, three samples each
-     - model, signoff sim at revision 626454d
+     - model, CI run of revision 5c12418
    * - In-band SFDR after calibration, 6.1 MHz at -1 dBFS
      - 86.05 to 86.24 dBc
      - 60 dBc (66 dBc stretch)
      - all three, three samples each
-     - model, signoff sim at revision 626454d
+     - model, CI run of revision 5c12418
    * - The same with every trim at mid code, no row
      - 57.7 to 74.9 dBc
      - none
      - all three, three samples each
-     - model, signoff sim at revision 626454d
+     - model, CI run of revision 5c12418
    * - Largest calibrated error of the 31 cells, decision noise in
-     - 0.058 to 0.108 %
+     - 0.059 to 0.108 %
      - none
      - all three, three samples each
-     - model, signoff sim at revision 626454d
+     - model, CI run of revision 5c12418
    * - Decision noise, 3 sigma after majority and passes
      - 0.069 % (ss), 0.083 % (tt), 0.099 % (ff)
      - 0.10 % budget
@@ -442,5 +444,5 @@ The drivers, trim DACs and comparator stay schematic with estimated wire
 loads. The model's decision noise is an estimate from .noise, and the model
 leaves out the latch's own offset and the clock skew between cells. The n-well sidewalls of the array are added to Magic's extraction from
 the kit's junction figures at one reverse bias (0.6 V), so they do not follow
-the voltage of their nodes. The recalibration step of section 4 comes from
-two samples at the typical corner. The logic bench and the stock flow are not built. The open items are listed in signoff/pending, which CI prints.
+the voltage of their nodes. The recalibration step of section 4 takes the
+model's drift with the transistor bench's residual. The logic bench and the stock flow are not built. The open items are listed in signoff/pending, which CI prints.

@@ -129,8 +129,9 @@ fixed gmin steps, at every corner, are in section 5.
 =====================================
 
 ``signoff sim`` of the model bench at every corner, three samples each, nine
-runs at once on the eight cores (run folders m4, working tree of the commit
-that brought this section):
+runs at once on the eight cores, on the code of revision 5c12418 before its
+commit (run folders m4); the CI run of a clean clone of that revision gave
+the same figures:
 
 .. list-table::
    :header-rows: 1

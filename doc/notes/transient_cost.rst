@@ -185,3 +185,44 @@ whole          38.4 min transistors,  whole, tt_1v80_27c, signoff sim at
 
 The CI run of the issue's last revision gives the times at CI's own load;
 they are recorded in the review record beside the figures they made.
+
+9. Run times with the faster block simulations
+==============================================
+
+The model's block simulations were cut from about 6 minutes a run to about
+3 (note "The model's block simulations ran too long", sections 4 and 5), and
+.ci/run now gives signoff six simulations at once. The run times below were
+read from the run folders of the CI run of a clean clone of revision
+5c12418, which took 77.5 minutes on eight cores against its 90-minute aim
+(128 minutes at revision d7285d6, with two make recal runs on the same
+machine). The times include the wait for a core after signoff writes a
+run's deck, so they are upper bounds.
+
+=============  =====================  ==========================================
+Bench          Time a run             Run
+=============  =====================  ==========================================
+calib          13.4 to 14.8 min       calib, every corner, five samples each,
+                                      CI run of 5c12418
+zout           0.6 min                zout, every corner, CI run of 5c12418
+step           3.3 to 4.2 min         step, each corner and temperature, CI run
+                                      of 5c12418
+startup        0.9 to 1.0 min         startup, every corner, CI run of 5c12418
+whole          26.1 to 28.2 min, of   whole, every corner, CI run of 5c12418
+               which the block
+               simulations and model
+               2.3 to 2.5 min
+model          2.4 to 3.4 min, of     model, every corner, three samples each,
+               which the block        CI run of 5c12418
+               simulations 2.2 to
+               3.2 min
+=============  =====================  ==========================================
+
+The build and unit tests took about a minute. The fifteen calib runs went
+out in waves of six, six and three; the zout, step and startup runs took the
+three cores left free in the third wave, and the whole runs started 37
+minutes into the spec check and set its end at 66 minutes (3,964 s). The
+nine model runs shared the last three cores with the whole runs and ended
+well before them. The two planted faults took 586 s (nine model runs and six
+step runs), and cell_array's sign-off under a minute. The calib samples are
+now the longest wait before the whole runs, and the next place to save
+time.

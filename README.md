@@ -47,11 +47,11 @@ minutes on eight cores.
 | Calibrated unit error against the reference | 0.04 to 0.17 % (tt), 0.02 to 0.11 % (ss), 0.02 to 0.15 % (ff) | 0.25 % | all three, five mismatch samples each | calib, extracted array |
 | Unit error before trim, reported | 0.35 to 1.68 % | none | all three, five samples each | calib, extracted array |
 | Trim DAC worst DNL | 0.08 to 0.32 LSB over 60 samples (tt) | 0.5 LSB budget | tt_1v80_27c | trim_dac, `signoff sim --samples 60`, revision 0247d2e, schematic |
-| Model against transistors, settled output over 100 samples | 0.0079 LSB (tt), 0.0104 LSB (ss), 0.0206 LSB (ff) | 0.2 LSB | all three | whole, CI run of revision d7285d6 |
-| Calibration clocks, all 31 cells | 624.05 | 4096 | all three, three samples each | model, `signoff sim` at revision 626454d |
-| In-band SFDR after calibration, 6.1 MHz at -1 dBFS | 86.05 to 86.24 dBc (58 to 75 dBc with trims at mid code) | 60 dBc (66 dBc stretch) | all three, three samples each | model, `signoff sim` at revision 626454d |
-| Largest calibrated error of the 31 cells, decision noise in | 0.058 to 0.108 % | none (0.25 % for the four units on transistors) | all three, three samples each | model, `signoff sim` at revision 626454d |
-| Recalibration step | 14 K, linear estimate from two transistor samples; make recal is now rebuilt on the model and its runs are open | none | tt_1v80_27c | make recal on the working tree before revision 9449b5c (recalibration note) |
+| Model against transistors, settled output over 100 samples | 0.0079 LSB (tt), 0.0104 LSB (ss), 0.0206 LSB (ff) | 0.2 LSB | all three | whole, CI run of revision 5c12418 |
+| Calibration clocks, all 31 cells | 624.05 | 4096 | all three, three samples each | model, CI run of revision 5c12418 |
+| In-band SFDR after calibration, 6.1 MHz at -1 dBFS | 86.05 to 86.24 dBc (58 to 75 dBc with trims at mid code) | 60 dBc (66 dBc stretch) | all three, three samples each | model, CI run of revision 5c12418 |
+| Largest calibrated error of the 31 cells, decision noise in | 0.059 to 0.108 % | none (0.25 % for the four units on transistors) | all three, three samples each | model, CI run of revision 5c12418 |
+| Recalibration step | 20 K (23 K from a drift of 3.4e-3 %/K and a residual of 0.17 %) | none | all three, three samples each | make recal at revision 5c12418, model block simulations (recalibration note) |
 | IBIAS pin voltage | 0.70 V (ff), 0.74 V (tt), 0.79 V (ss) | 0.6 to 0.9 V compliance | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 | Full-scale supply sensitivity | 1.15 %/V (ss, tt), 1.32 %/V (ff), 0.49 to 0.63 %/V with the IBIAS source held | none | all three | cell_op, `signoff sim --schematic`, revision 06798cb |
 
@@ -92,7 +92,9 @@ trim DAC slip that the model bench's SFDR row must catch (both in
 signoff/caldac.toml), and a missing via in the drawn array that LVS must
 catch (in signoff/cell_array.toml). Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+`signoff/pending`. The CI run of a clean clone of revision 5c12418 took
+77.5 minutes on eight cores with six simulations at once, and the run time
+of each bench is recorded in the transient-cost note.
 
 ## 5. Layout of the repository
 
