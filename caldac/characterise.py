@@ -86,13 +86,11 @@ def run_deck(folder, name, text):
 # Starting point of the DC sweeps
 # ------------------------------------------------------------------------------
 # Under the sign-off's start-up file (ngbehavior=hsa) ngspice solves every
-# point of a DC sweep as a new operating point, and with no starting point it
-# takes about 340 Newton iterations and gmin stepping a point of the array
-# deck. Nodesets at the deck's own operating point cut that to about a dozen;
-# they only start Newton's iteration, so the solution is the same (the note
-# on the model's block runs, section 4). Nodes driven by a source take none:
-# KLU has no diagonal element for them. The array's own nodes converge
-# without help, and each nodeset costs time at every iteration.
+# DC sweep point of the array deck from scratch, about 340 Newton iterations
+# a point. Nodesets at the deck's own operating point cut that to about a
+# dozen and leave the solution where it was. Nodes driven by a source take
+# none, because KLU has no diagonal element for them, and the array's own
+# nodes are left out, because every nodeset costs time at each iteration.
 NODE_RE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -438,14 +436,10 @@ def trim_deck(header, netlist, units, trim_node_v, vbp):
     lines += [
         "",
         FAST_DC,
-        # Three fixed gmin steps: twenty times fewer iterations than the
-        # dynamic stepping, and within 3 pA of a solution to reltol = 1e-6,
-        # where the dynamic stepping was 66 pA off at one code (ff_1v98_85c,
-        # sample 1); a DAC that finds its mirror in another state fails the
-        # check on its mirror gate. The array deck keeps the dynamic
-        # stepping: with a unit parked, the fixed steps failed and ngspice
-        # fell back to source stepping and then a transient start that did
-        # not end.
+        # Fixed gmin steps take a twentieth of the iterations here and land
+        # nearer the exact solution. The array deck keeps dynamic stepping,
+        # because with a unit parked the fixed steps fell into a transient
+        # start that did not end.
         ".option gminsteps=3",
         ".control",
         "set num_threads=1",

@@ -83,10 +83,12 @@ Fix, in two parts.
   every node voltage; the deck proper then carries them as one ``.nodeset``
   card, so that each point's Newton iteration starts there. The array's own
   nodes are left out, and so are nodes driven by a source, which have no
-  diagonal element under KLU. The same cut deck then took 930 iterations and
-  27 s, and its 73 currents agreed with the deck without nodesets to the
-  seven digits that ngspice prints. Points with a unit parked on the
-  comparator still fall back to gmin stepping, about 2.5 s a point.
+  diagonal element under KLU. With every node set, the same cut deck took
+  756 iterations and 36 s, and its 73 currents agreed with the deck without
+  nodesets to 2e-7 of the largest. Without the array's own nodes, which add
+  a cost to every iteration, it took 930 iterations and 27 s. Points with a
+  unit parked on the comparator still fall back to gmin stepping, about
+  2.5 s a point.
 - The trim deck takes no nodesets. Its sweep moves most of its 960 nodes,
   and nodesets cost time at every iteration in which they act: with all of
   them the deck took 95 iterations and 131 s of analysis, with none 8,581
@@ -108,6 +110,11 @@ Fix, in two parts.
   output and park sweeps must lie within 10 % of their median, and every
   trim DAC's mirror gate, not only the first and last, must hold within
   20 uV.
+- Two faults of the first threshold search were found in its first run.
+  A two-point sweep from low to high in one step of their difference gave
+  one point in some samples, so the sweeps now stop half a step past their
+  second point. And vectors made with ``let`` stay in the plot of the sweep
+  before, so the ends of the second sweep are kept in control variables.
 - The comparator's threshold is read from three short sweeps in place of
   5 + 11 points: the five coarse points, two points 20 nA either side of the
   coarse crossing, and two points 10 nA either side of the line through

@@ -52,8 +52,9 @@ and writes a summary that lists every run, failed runs included.
 3. Figures
 ==========
 
-``make recal`` at revision 5c12418, three corners, three samples each, nine
-runs at once on the eight cores; each run took 8.4 to 15.1 minutes. Errors
+``make recal`` on the code of revision 5c12418 before its commit, three
+corners, three samples each, nine runs at once on the eight cores; each run
+took 8.4 to 15.1 minutes. Errors
 are the largest of the 31 cells against the reference, in percent; the
 calibration's own temperature is the corner's (27 C, -40 C, 85 C).
 
