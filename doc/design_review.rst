@@ -363,7 +363,8 @@ the item stands in signoff/pending.
 
 The drawn revision's netlists, benches and a CI run of a clean clone of
 revision 6e76d30 were read against the specification. The findings E1 to E8
-and E11 were repaired first, and E9 and E10 with the real-number model. Each
+and E11 were repaired first, E9 and E10 with the real-number model, and
+E12 in the README. Each
 row gives the failing case, the fix, the run that covers it and that run's
 status.
 
@@ -558,3 +559,10 @@ status.
      - Met. At most 0.0097 % of a unit (ss) in the new windows (revision
        e13d2db). ref_settle_pct at most 0.0067 % and spread_pct 0.35 to
        1.68 % over the fifteen samples (calib, CI run of revision 97b1d50).
+   * - E12
+     - low
+     - A deck run by plain ngspice keeps $ROOT in the FSM view's image path
+       and runs with no logic and no error.
+     - README section 3 says to replace $ROOT and define vdd.
+     - None; documents only.
+     - Documented.

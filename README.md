@@ -81,6 +81,12 @@ array's extraction with its n-well sidewalls, which the benches simulate.
 block simulations and reads the held trims at the other two of -40 C, 27 C
 and 85 C, over three samples a corner (recalibration note).
 
+The calibration FSM's d_cosim subcircuits in build/logic name their image as
+$ROOT/build/logic/cal_fsm_nN.vvp. Replace $ROOT with the project's absolute
+path before a deck includes them, because ngspice does not expand it and
+without the image runs with no logic and no error. Their bridges take their
+levels from the parameter vdd, which must equal VDDD.
+
 ## 4. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
