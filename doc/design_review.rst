@@ -364,9 +364,8 @@ the item stands in signoff/pending.
 The drawn revision's netlists, benches and a CI run of a clean clone of
 revision 6e76d30 were read against the specification. The findings E1 to E8
 and E11 were repaired first, E9 and E10 with the real-number model, and
-E12 in the README. Each
-row gives the failing case, the fix, the run that covers it and that run's
-status.
+E12 in the README. Each row gives the failing case, the fix, the run that
+covers it and that run's status.
 
 .. list-table::
    :header-rows: 1
